@@ -12,17 +12,19 @@ SA_CORE = ROOT / "cells" / "sa_core.spice"
 # Bench source impedances
 R_STATIC = "10k"       # static pins (TM, CE, WE, A, TRIM)
 R_ANALOG = "1k"        # TPn, TNn and VPRE
+COMMON_LOAD = "{25f*wire}"   # mux junctions, wire and the selected bitline, seen from an amplifier input
 BITLINE_LOAD = "{4f+8f*wire}"  # 16 access junctions (4 fF) and 40 um of Metal2 (8 fF at wire = 1)
 
 # Comparison timing
-# SAE stays high 65 ns, past most decisions at ss_cold (SAE_INT 16 ns late,
-# then up to 40 ns to resolve a few mV), and Q is read 29 ns after SAE falls,
-# once SAE_INT is low again, the amplifier has reset and the output latch has
+# SAE stays high 30 ns (65 ns at 0 C, where SAE_INT is 16 ns late and a few
+# mV take up to 40 ns to resolve), and Q is read after SAE falls, once
+# SAE_INT is low again, the amplifier has reset and the output latch has
 # settled. Within 1 mV of the flip point the amplifier takes up to 100 ns at
 # ss_cold, so an undecided comparison is fired again with SAE high 300 ns.
 T_SAE_RISE = 1e-9
-T_SAE_HIGH = (65e-9, 300e-9)
-T_READ_AFTER_SAE = 29e-9
+T_SAE_HIGH = (30e-9, 300e-9)
+T_SAE_HIGH_COLD = 65e-9
+T_READ_AFTER_SAE = (15e-9, 29e-9)
 T_MAX_STEP = 2e-9
 
 # The first attempt runs at reltol 1e-3, which measured within 0.3 mV of 1e-4
@@ -52,6 +54,10 @@ def header(temp=None, vdd=None):
     return text
 
 
+def header_temp(text):
+    return float(re.search(r"^\.temp\s+(\S+)", text, re.M).group(1))
+
+
 def header_vdd(text):
     return float(re.search(r"^\.param\s+vdd\s*=\s*(\S+)", text, re.M).group(1))
 
@@ -66,10 +72,14 @@ def edge(name, node, points):
     return f"v{name} {name}_raw 0 pwl({pwl})\nxbuf_{name} {node} {name}_raw vdd 0 sg13g2_buf_1"
 
 
-def slice_deck(head, column=0):
-    """The read slice in test mode, with TPn = TNn = VPRE and every trim code 0."""
-    diffs_mv = [0.0] * 4
-    codes = [0] * 4
+def slice_deck(head, column=0, cell_value=None):
+    """The read slice in test mode, with TPn = TNn = VPRE and every trim code 0.
+
+    With cell_value set, bit 0 carries the critical column: 16 cells on the
+    selected pair, the far one (row 15) holding cell_value and the other 15
+    the opposite, and CLK, WE, D0 and the two wordlines of rows 14 and 15 come
+    from kit buffers for the column bench to drive.
+    """
     vdd = header_vdd(head)
     dvpre = design_parameter("dvpre")
     vpre = vdd - dvpre
@@ -82,9 +92,13 @@ def slice_deck(head, column=0):
 
     # STATIC PINS
     a1, a0 = (column >> 1) & 1, column & 1
-    lines += [static("tm", "tm", "{vdd}"), static("ce", "ce", "{vdd}"), static("we", "we", 0),
-              static("clk", "clk", "{vdd}"), static("a1", "a1", "{vdd}" if a1 else 0),
-              static("a0", "a0", "{vdd}" if a0 else 0)]
+    lines += [static("tm", "tm", "{vdd}"), static("ce", "ce", "{vdd}"),
+              static("a1", "a1", "{vdd}" if a1 else 0), static("a0", "a0", "{vdd}" if a0 else 0)]
+    if cell_value is None:
+        lines += [static("we", "we", 0), static("clk", "clk", "{vdd}")]
+    else:
+        lines += [edge("we", "we", [(0, 0)]), edge("clk", "clk", [(0, "{vdd}")]), edge("d0", "d0", [(0, 0)]),
+                  edge("wl14", "wl14", [(0, 0)]), edge("wl15", "wl15", [(0, 0)]), static("wl_off", "wl_off", 0)]
     for n in range(4):
         for bit in (4, 3, 2, 1, 0):
             lines.append(static(f"trim{n}_{bit}", f"trim{n}_{bit}", 0))
@@ -105,19 +119,34 @@ def slice_deck(head, column=0):
     # BITLINES, MUX AND WRITE DRIVERS
     # Only the selected pair of each bit carries its precharge cell. The
     # others sit behind an open mux and are held by a 1 Gohm leak alone.
+    # In the column slice only bit 0 reads, so bits 1 to 3 keep their
+    # amplifiers (the trim search fires all four) behind a plain capacitor for
+    # the mux common node instead of their mux, bitlines and write driver.
     for b in range(4):
+        if cell_value is not None and b > 0:
+            lines += [f"csap{b} sap{b} 0 {COMMON_LOAD}", f"csan{b} san{b} 0 {COMMON_LOAD}",
+                      f"rsap{b} sap{b} vpre 1g", f"rsan{b} san{b} vpre 1g"]
+            continue
         pairs = []
         for k in range(4):
             c = 4 * b + k
             pairs.append(f"bl{c} blb{c}")
-            lines += [f"cbl{c} bl{c} 0 {BITLINE_LOAD}", f"cblb{c} blb{c} 0 {BITLINE_LOAD}"]
+            if cell_value is not None and b == 0 and k == column:
+                lines += [f"xcell{r} bl{c} blb{c} {'wl' + str(r) if r >= 14 else 'wl_off'} vdd 0 bitcell"
+                          for r in range(16)]
+                held = {r: cell_value if r == 15 else 1 - cell_value for r in range(16)}
+                lines.append(".ic " + " ".join(f"v(xcell{r}.q)={vdd * held[r]} v(xcell{r}.qb)={vdd * (1 - held[r])}"
+                                              for r in range(16)))
+            else:
+                lines += [f"cbl{c} bl{c} 0 {BITLINE_LOAD}", f"cblb{c} blb{c} 0 {BITLINE_LOAD}"]
             if k == column:
                 lines.append(f"xpre{c} bl{c} blb{c} pre_n vpre vdd precharge")
             else:
                 lines += [f"rbl{c} bl{c} vpre 1g", f"rblb{c} blb{c} vpre 1g"]
         lines.append(f"xmux{b} {' '.join(pairs)} sel0 sel1 sel2 sel3 sel0_n sel1_n sel2_n sel3_n "
                      f"sap{b} san{b} pre_n vpre vdd 0 column_mux")
-        lines.append(f"xwrite{b} sap{b} san{b} 0 wden vdd 0 write_driver")
+        data = "d0" if cell_value is not None and b == 0 else "0"
+        lines.append(f"xwrite{b} sap{b} san{b} {data} wden vdd 0 write_driver")
 
     # AMPLIFIERS AND LATCHES
     trims = " ".join(f"trim{n}_{bit}" for n in range(4) for bit in (4, 3, 2, 1, 0))
@@ -130,7 +159,7 @@ def slice_deck(head, column=0):
     # Every comparison starts from Q = 0 rather than from whichever state of
     # the latch the operating point finds, which can be its metastable one.
     lines.append(".nodeset " + " ".join(f"v(xlatch{n}.q_b)={vdd} v(xlatch{n}.q_i)=0" for n in range(4)))
-    lines += ["", ".save " + " ".join(f"v(q{n})" for n in range(4)), ".end", ""]
+    lines += ["", ".save " + " ".join(f"v(q{n})" for n in range(4)) + " v(sae_int) v(sap0) v(san0)", ".end", ""]
     return "\n".join(lines)
 
 
@@ -138,8 +167,9 @@ def comparison_commands(head, diffs_mv, codes, attempt=0):
     """ngspice commands for one comparison: set TPn, TNn and the trim pins, fire once, report Q."""
     vdd = header_vdd(head)
     vpre = vdd - design_parameter("dvpre")
-    high = T_SAE_HIGH[attempt]
-    read = T_SAE_RISE + high + T_READ_AFTER_SAE
+    cold = header_temp(head) < 10
+    high = T_SAE_HIGH_COLD if cold and attempt == 0 else T_SAE_HIGH[attempt]
+    read = T_SAE_RISE + high + T_READ_AFTER_SAE[cold or attempt > 0]
     commands = [f"option reltol={RELTOL[attempt]}",
                 f"alter @vsae[pulse] = [ 0 {vdd} {T_SAE_RISE:.4g} 1n 1n {high:.4g} 1u ]"]
     for n, (diff, code) in enumerate(zip(diffs_mv, codes)):

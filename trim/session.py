@@ -74,6 +74,14 @@ class NgspiceSession:
                     self.retries += 1
         raise TrimError(f"{name}: {failure}")
 
+    def run(self, commands):
+        """Run any commands in the session and return what ngspice printed."""
+        self.runs = getattr(self, "runs", 0) + 1
+        sentinel = f"@@run {self.runs:04d}"
+        text = self._exchange(list(commands) + ["destroy all", f"echo {sentinel}"], sentinel)
+        (self.workdir / f"run{self.runs:04d}.log").write_text(text)
+        return text
+
     def close(self):
         if self.process.poll() is None:
             try:

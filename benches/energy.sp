@@ -1,0 +1,135 @@
+bhatrimsense read energy: a read after a read, every supply of the macro
+.param tper={vdd < 0.575 ? 180n : (vdd < 0.63 ? 100n : 60n)}
+.include design/design.spice
+.include cells/sa_core.spice
+.include macro/array.spice
+.include macro/bhatrimsense.spice
+.option method=gear reltol=1e-3 abstol=1e-11 vntol=1e-5
+
+* MACRO
+xdut vdd 0 vpre clk ce we a5 a4 a3 a2 a1 a0 d3 d2 d1 d0 sae q3 q2 q1 q0 tm tp0 tp1 tp2 tp3 tn0 tn1 tn2 tn3
++ trim0_4 trim0_3 trim0_2 trim0_1 trim0_0 trim1_4 trim1_3 trim1_2 trim1_1 trim1_0
++ trim2_4 trim2_3 trim2_2 trim2_1 trim2_0 trim3_4 trim3_3 trim3_2 trim3_1 trim3_0 bhatrimsense
+
+* SUPPLIES AND ANALOG PINS
+* The kit cells that drive the pins and load Q sit on their own supply, vbench,
+* so the macro's energy is what VDD and VPRE deliver.
+vdd vdd 0 {vdd}
+vbench vddb 0 {vdd}
+vpre_src vpre_raw 0 {vdd-dvpre}
+rvpre vpre_raw vpre 100
+vtest_src test_raw 0 {vdd-dvpre}
+
+* STATIC PINS
+* Test mode off and every trim code 0; the test pins rest at VPRE.
+vtm_src tm_raw 0 0
+rtm tm_raw tm 10k
+vtrim_src trim_raw 0 0
+
+* OUTPUT LOADS
+xload0 qload0 q0 vddb 0 sg13g2_inv_1
+xload1 qload1 q1 vddb 0 sg13g2_inv_1
+xload2 qload2 q2 vddb 0 sg13g2_inv_1
+xload3 qload3 q3 vddb 0 sg13g2_inv_1
+
+* DIGITAL PINS
+* Each pin is a PWL source into a kit buffer on the macro supply.
+vclk clk_raw 0 pwl(0 0 {0.1*tper} 0 {0.1*tper+1n} {vdd} {0.544444*tper} {vdd} {0.544444*tper+1n} 0 {1.1*tper} 0 {1.1*tper+1n} {vdd} {1.54444*tper} {vdd} {1.54444*tper+1n} 0 {2.1*tper} 0 {2.1*tper+1n} {vdd} {2.54444*tper} {vdd} {2.54444*tper+1n} 0 {3.1*tper} 0 {3.1*tper+1n} {vdd} {3.54444*tper} {vdd} {3.54444*tper+1n} 0)
+xbuf_clk clk clk_raw vddb 0 sg13g2_buf_4
+vsae sae_raw 0 pwl(0 0 {1.135*tper} 0 {1.135*tper+1n} {vdd} {1.52222*tper} {vdd} {1.52222*tper+1n} 0 {2.135*tper} 0 {2.135*tper+1n} {vdd} {2.52222*tper} {vdd} {2.52222*tper+1n} 0 {3.135*tper} 0 {3.135*tper+1n} {vdd} {3.52222*tper} {vdd} {3.52222*tper+1n} 0)
+xbuf_sae sae sae_raw vddb 0 sg13g2_buf_1
+vce ce_raw 0 pwl(0 {vdd})
+xbuf_ce ce ce_raw vddb 0 sg13g2_buf_1
+vwe we_raw 0 pwl(0 {vdd} {0.822222*tper} {vdd} {0.822222*tper+1n} 0)
+xbuf_we we we_raw vddb 0 sg13g2_buf_1
+va5 a5_raw 0 pwl(0 0)
+xbuf_a5 a5 a5_raw vddb 0 sg13g2_buf_1
+va4 a4_raw 0 pwl(0 0)
+xbuf_a4 a4 a4_raw vddb 0 sg13g2_buf_1
+va3 a3_raw 0 pwl(0 0)
+xbuf_a3 a3 a3_raw vddb 0 sg13g2_buf_1
+va2 a2_raw 0 pwl(0 {vdd})
+xbuf_a2 a2 a2_raw vddb 0 sg13g2_buf_1
+va1 a1_raw 0 pwl(0 0)
+xbuf_a1 a1 a1_raw vddb 0 sg13g2_buf_1
+va0 a0_raw 0 pwl(0 {vdd})
+xbuf_a0 a0 a0_raw vddb 0 sg13g2_buf_1
+vd3 d3_raw 0 pwl(0 {vdd} {0.822222*tper} {vdd} {0.822222*tper+1n} 0)
+xbuf_d3 d3 d3_raw vddb 0 sg13g2_buf_1
+vd2 d2_raw 0 pwl(0 0)
+xbuf_d2 d2 d2_raw vddb 0 sg13g2_buf_1
+vd1 d1_raw 0 pwl(0 {vdd} {0.822222*tper} {vdd} {0.822222*tper+1n} 0)
+xbuf_d1 d1 d1_raw vddb 0 sg13g2_buf_1
+vd0 d0_raw 0 pwl(0 0)
+xbuf_d0 d0 d0_raw vddb 0 sg13g2_buf_1
+rtp0 test_raw tp0 10k
+rtn0 test_raw tn0 10k
+rtrim0_4 trim_raw trim0_4 10k
+rtrim0_3 trim_raw trim0_3 10k
+rtrim0_2 trim_raw trim0_2 10k
+rtrim0_1 trim_raw trim0_1 10k
+rtrim0_0 trim_raw trim0_0 10k
+rtp1 test_raw tp1 10k
+rtn1 test_raw tn1 10k
+rtrim1_4 trim_raw trim1_4 10k
+rtrim1_3 trim_raw trim1_3 10k
+rtrim1_2 trim_raw trim1_2 10k
+rtrim1_1 trim_raw trim1_1 10k
+rtrim1_0 trim_raw trim1_0 10k
+rtp2 test_raw tp2 10k
+rtn2 test_raw tn2 10k
+rtrim2_4 trim_raw trim2_4 10k
+rtrim2_3 trim_raw trim2_3 10k
+rtrim2_2 trim_raw trim2_2 10k
+rtrim2_1 trim_raw trim2_1 10k
+rtrim2_0 trim_raw trim2_0 10k
+rtp3 test_raw tp3 10k
+rtn3 test_raw tn3 10k
+rtrim3_4 trim_raw trim3_4 10k
+rtrim3_3 trim_raw trim3_3 10k
+rtrim3_2 trim_raw trim3_2 10k
+rtrim3_1 trim_raw trim3_1 10k
+rtrim3_0 trim_raw trim3_0 10k
+
+vperiod period_node 0 {tper}
+
+.tran 1n {4.1*tper} 0 0.5n
+.control
+run
+let period = v(period_node)[0]
+let half = v(vdd)[0]/2
+let power_vdd = -v(vdd)*i(vdd)
+let power_vpre = -v(vpre_raw)*i(vpre_src)
+let power = power_vdd + power_vpre
+let from = 2.1*period
+let to = 3.1*period
+meas tran read_energy integ power from=$&from to=$&to
+meas tran vpre_energy integ power_vpre from=$&from to=$&to
+let read_pj = 1e12*read_energy
+let vpre_pj = 1e12*vpre_energy
+echo "read_word_pj = $&read_pj"
+echo "vpre_share_pj = $&vpre_pj"
+let begin = 2.1*period
+meas tran enable when v(xdut.sae_int)=$&half rise=1 td=$&begin
+meas tran in_p0 find v(xdut.sap0) at=$&enable
+meas tran in_n0 find v(xdut.san0) at=$&enable
+let split0 = 1000*abs(in_p0-in_n0)
+echo "split_at_enable_mv = $&split0"
+meas tran in_p1 find v(xdut.sap1) at=$&enable
+meas tran in_n1 find v(xdut.san1) at=$&enable
+let split1 = 1000*abs(in_p1-in_n1)
+echo "split_at_enable_mv = $&split1"
+meas tran in_p2 find v(xdut.sap2) at=$&enable
+meas tran in_n2 find v(xdut.san2) at=$&enable
+let split2 = 1000*abs(in_p2-in_n2)
+echo "split_at_enable_mv = $&split2"
+meas tran in_p3 find v(xdut.sap3) at=$&enable
+meas tran in_n3 find v(xdut.san3) at=$&enable
+let split3 = 1000*abs(in_p3-in_n3)
+echo "split_at_enable_mv = $&split3"
+meas tran q0_end find v(q0) at=$&to
+meas tran q1_end find v(q1) at=$&to
+meas tran q2_end find v(q2) at=$&to
+meas tran q3_end find v(q3) at=$&to
+.endc
+.end

@@ -1,0 +1,274 @@
+#!/usr/bin/env python3
+"""Types out the whole-macro testbenches (checkerboard, access, energy)."""
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+ROWS = 16
+COLUMNS = 4
+
+# CYCLE
+# Times are fractions of the period tper, which the deck sets from the supply:
+# 180 ns at 0.55 V (80 ns high, 100 ns low at ss_cold), 100 ns at 0.6 V and
+# 60 ns at 0.66 V. All events scale with it.
+PERIOD = ".param tper={vdd < 0.575 ? 180n : (vdd < 0.63 ? 100n : 60n)}"
+T_HIGH = 80 / 180
+T_SAE = 20 / 180         # SAE after CLK rise; SAE_INT follows about 14 ns later at ss_cold
+T_SAE_END = 76 / 180     # SAE falls before CLK
+T_INPUT = T_HIGH + 50 / 180   # inputs move mid low phase
+T_SAMPLE = T_HIGH + 30 / 180  # Q is sampled with SAE_INT low and precharge running
+EDGE = "1n"
+
+# The 0.5 ns step limit avoids a 'Timestep too small' that larger steps hit
+# in the quiet part of a cycle. reltol 1e-3 with abstol 10 pA and vntol 10 uV
+# took 1.5 times fewer iterations than reltol 1e-4 on the first write cycle.
+HEADER = """.include design/design.spice
+.include cells/sa_core.spice
+.include macro/array.spice
+.include macro/bhatrimsense.spice
+.option method=gear reltol=1e-3 abstol=1e-11 vntol=1e-5
+"""
+MAX_STEP = "0.5n"
+
+INSTANCE = """* MACRO
+xdut vdd 0 vpre clk ce we a5 a4 a3 a2 a1 a0 d3 d2 d1 d0 sae q3 q2 q1 q0 tm tp0 tp1 tp2 tp3 tn0 tn1 tn2 tn3
++ trim0_4 trim0_3 trim0_2 trim0_1 trim0_0 trim1_4 trim1_3 trim1_2 trim1_1 trim1_0
++ trim2_4 trim2_3 trim2_2 trim2_1 trim2_0 trim3_4 trim3_3 trim3_2 trim3_1 trim3_0 bhatrimsense
+
+* SUPPLIES AND ANALOG PINS
+* The kit cells that drive the pins and load Q sit on their own supply, vbench,
+* so the macro's energy is what VDD and VPRE deliver.
+vdd vdd 0 {vdd}
+vbench vddb 0 {vdd}
+vpre_src vpre_raw 0 {vdd-dvpre}
+rvpre vpre_raw vpre 100
+vtest_src test_raw 0 {vdd-dvpre}
+"""
+
+STATIC = """* STATIC PINS
+* Test mode off and every trim code 0; the test pins rest at VPRE.
+vtm_src tm_raw 0 0
+rtm tm_raw tm 10k
+vtrim_src trim_raw 0 0
+"""
+
+LOADS = """* OUTPUT LOADS
+xload0 qload0 q0 vddb 0 sg13g2_inv_1
+xload1 qload1 q1 vddb 0 sg13g2_inv_1
+xload2 qload2 q2 vddb 0 sg13g2_inv_1
+xload3 qload3 q3 vddb 0 sg13g2_inv_1
+"""
+
+
+def at(fraction, shift=""):
+    """A time as a multiple of the period, optionally one edge later."""
+    return f"{{{fraction:.6g}*tper{'+' + shift if shift else ''}}}"
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time} {level}" for time, level in points) + ")"
+
+
+def waveform(levels, start, edge_at):
+    """Digital levels per cycle (0/1 or an expression), changing edge_at into the cycle before."""
+    points = [(0, levels[0])]
+    for cycle in range(1, len(levels)):
+        if levels[cycle] != levels[cycle - 1]:
+            when = start + cycle - 1 + edge_at
+            points += [(at(when), levels[cycle - 1]), (at(when, EDGE), levels[cycle])]
+    return points
+
+
+def level(value):
+    return "{vdd}" if value == 1 else ("0" if value == 0 else value)
+
+
+def pins(cycles, start):
+    """PWL sources and kit buffers for every digital pin; cycles is a list of dicts."""
+    lines = ["* DIGITAL PINS", "* Each pin is a PWL source into a kit buffer on the macro supply."]
+    clock = [(0, 0)]
+    sae = [(0, 0)]
+    for k, cycle in enumerate(cycles):
+        rise = start + k
+        clock += [(at(rise), 0), (at(rise, EDGE), "{vdd}"), (at(rise + T_HIGH), "{vdd}"), (at(rise + T_HIGH, EDGE), 0)]
+        if cycle.get("sae"):
+            fire = rise + cycle.get("sae_at", T_SAE)
+            sae += [(at(fire), 0), (at(fire, EDGE), "{vdd}"), (at(rise + T_SAE_END), "{vdd}"),
+                    (at(rise + T_SAE_END, EDGE), 0)]
+    lines.append(f"vclk clk_raw 0 {pwl([(t, level(v)) for t, v in clock])}")
+    lines.append("xbuf_clk clk clk_raw vddb 0 sg13g2_buf_4")
+    lines.append(f"vsae sae_raw 0 {pwl([(t, level(v)) for t, v in sae])}")
+    lines.append("xbuf_sae sae sae_raw vddb 0 sg13g2_buf_1")
+    names = ["ce", "we", "a5", "a4", "a3", "a2", "a1", "a0", "d3", "d2", "d1", "d0"]
+    for name in names:
+        levels = [cycle[name] for cycle in cycles]
+        # The first cycle's inputs hold from time 0; each later one moves mid low phase.
+        points = waveform(levels, start, T_INPUT)
+        lines.append(f"v{name} {name}_raw 0 {pwl([(t, level(v)) for t, v in points])}")
+        lines.append(f"xbuf_{name} {name} {name}_raw vddb 0 sg13g2_buf_1")
+    for n in range(4):
+        lines.append(f"rtp{n} test_raw tp{n} 10k")
+        lines.append(f"rtn{n} test_raw tn{n} 10k")
+        for bit in (4, 3, 2, 1, 0):
+            lines.append(f"rtrim{n}_{bit} trim_raw trim{n}_{bit} 10k")
+    return "\n".join(lines) + "\n"
+
+
+def address_bits(word):
+    return {f"a{i}": (word >> i) & 1 for i in range(6)}
+
+
+def checkerboard_pattern(word):
+    """Physical checkerboard: cell (row, column) holds (row + column) mod 2 (bit b owns columns 4b..4b+3)."""
+    row, column = word >> 2, word & 3
+    return (row + column) % 2
+
+
+def checkerboard():
+    start = 0.1
+    words = range(ROWS * COLUMNS)
+    cycles = []
+    for word in words:
+        value = checkerboard_pattern(word)
+        data = f"{{vdd*abs({value}-inverse)}}"
+        cycle = {"ce": 1, "we": 1, **address_bits(word)}
+        cycle.update({f"d{b}": data for b in range(4)})
+        cycles.append(cycle)
+    for word in words:
+        cycle = {"ce": 1, "we": 0, "sae": True, **address_bits(word)}
+        cycle.update({f"d{b}": 0 for b in range(4)})
+        cycles.append(cycle)
+    stop = start + len(cycles)
+
+    lines = ["bhatrimsense checkerboard: every word written, then every word read back",
+             ".param inverse=0", PERIOD, HEADER, INSTANCE, STATIC, LOADS, pins(cycles, start),
+             "* EXPECTED DATA", "vinverse inverse_node 0 {inverse}",
+             "vperiod period_node 0 {tper}", "",
+             f".tran 1n {at(stop)} 0 {MAX_STEP}", ".save v(q0) v(q1) v(q2) v(q3) v(vdd) v(inverse_node) v(period_node)",
+             ".control", "run",
+             "let supply = v(vdd)[0]", "let flip = v(inverse_node)[0]", "let period = v(period_node)[0]",
+             "let errors = 0", "let margin = 1"]
+    reads = len(words)
+    for k, word in enumerate(words):
+        sample = start + reads + k + T_SAMPLE
+        value = checkerboard_pattern(word)
+        lines.append(f"let sample_time = {sample:.6g}*period")
+        for b in range(4):
+            name = f"s{word}_{b}"
+            lines += [f"meas tran {name} find v(q{b}) at=$&sample_time",
+                      f"let level = {name}/supply",
+                      f"let errors = errors + abs((level gt 0.5) - abs({value} - flip))",
+                      "let distance = abs(level - 0.5)",
+                      "if distance lt margin", "let margin = distance", "end"]
+    lines += ["let margin_mv = 1000*margin*supply",
+              'echo "bit_errors = $&errors"',
+              'echo "q_margin_mv = $&margin_mv"',
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def word_cycle(word, data, write):
+    cycle = {"ce": 1, "we": 1 if write else 0, "sae": not write, **address_bits(word)}
+    cycle.update({f"d{b}": (data >> b) & 1 for b in range(4)})
+    return cycle
+
+
+def read_measures(cycle, start, tag, bits=range(4)):
+    """Wordline-to-Q delay and the split at SAE_INT for one read cycle."""
+    begin = f"{start + cycle:.6g}*period"
+    lines = [f"let begin = {begin}",
+             "meas tran enable when v(xdut.sae_int)=$&half rise=1 td=$&begin"]
+    for b in bits:
+        lines += [f"meas tran in_p{b} find v(xdut.sap{b}) at=$&enable",
+                  f"meas tran in_n{b} find v(xdut.san{b}) at=$&enable",
+                  f"let split{b} = 1000*abs(in_p{b}-in_n{b})",
+                  f'echo "split_at_enable_mv = $&split{b}"']
+    return lines
+
+
+def access():
+    """Two reads whose data differ from the read before, at ss_cold.
+
+    A first run fires SAE late and measures when the split across the
+    amplifier inputs of bit 0 reaches 30 mV and how long SAE takes to reach
+    SAE_INT. The second run fires SAE so that SAE_INT arrives 1 ns after that
+    point, which is the earliest sense enable the specification allows, and
+    measures from it.
+    """
+    start = 0.1
+    cycles = [word_cycle(0, 0b0000, True), word_cycle(5, 0b1111, True),
+              word_cycle(0, 0, False), word_cycle(5, 0, False), word_cycle(0, 0, False)]
+    for cycle in cycles[2:]:
+        cycle["sae_at"] = 40 / 180
+    stop = start + len(cycles)
+    reads = (2, 3, 4)
+    lines = ["bhatrimsense access time: wordline rise to latched Q, two reads of changing data",
+             PERIOD, HEADER, INSTANCE, STATIC, LOADS, pins(cycles, start),
+             "vperiod period_node 0 {tper}", "",
+             f".tran 1n {at(stop)} 0 {MAX_STEP}",
+             ".control", "run",
+             "let period = v(period_node)[0]", "let supply = v(vdd)[0]", "let half = supply/2",
+
+             "* SENSE ENABLE PLACEMENT",
+             f"let begin = {start + 3:.6g}*period",
+             "let split_bit0 = v(xdut.sap0)-v(xdut.san0)",
+             "meas tran reach when split_bit0=0.03 rise=1 td=$&begin",
+             "meas tran enable_delay trig v(sae) val=$&half rise=1 td=$&begin "
+             "targ v(xdut.sae_int) val=$&half rise=1 td=$&begin",
+             "let offset = reach - begin - enable_delay + 1n"]
+    points = ["0 0"]
+    for k in reads:
+        lines += [f"let on{k} = {start + k:.6g}*period + offset", f"let rise{k} = on{k} + 1n",
+                  f"let off{k} = {start + k + T_SAE_END:.6g}*period", f"let fall{k} = off{k} + 1n"]
+        points.append(f"$&on{k} 0 $&rise{k} $&supply $&off{k} $&supply $&fall{k} 0")
+    # Vectors belong to the run that made them, so what the second run needs
+    # is kept in variables.
+    lines += ["alter @vsae[pwl] = [ " + " ".join(points) + " ]",
+              "let offset_ns = 1e9*offset", 'echo "sae_after_clk_ns = $&offset_ns"',
+              "set period_kept = $&period", "set supply_kept = $&supply",
+              f"let stop = {stop:.6g}*period",
+              f"tran 1n $&stop 0 {MAX_STEP}",
+              "let period = $period_kept", "let supply = $supply_kept", "let half = supply/2"]
+    for cycle, row, edge in ((3, 1, "rise"), (4, 0, "fall")):
+        lines += read_measures(cycle, start, f"c{cycle}")
+        for b in range(4):
+            lines += [f"meas tran access{b} trig v(xdut.wl{row}) val=$&half rise=1 td=$&begin "
+                      f"targ v(q{b}) val=$&half {edge}=1 td=$&begin",
+                      f"let access{b}_ns = 1e9*access{b}",
+                      f'echo "wordline_to_data_ns = $&access{b}_ns"']
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def energy():
+    """A read after a read of the same word, from one CLK rise to the next, at tt."""
+    start = 0.1
+    cycles = [word_cycle(5, 0b1010, True), word_cycle(5, 0, False), word_cycle(5, 0, False),
+              word_cycle(5, 0, False)]
+    # SAE 3.5 ns after CLK at tt, so SAE_INT arrives about 1 ns after the
+    # wordline, as an access at this corner would place it.
+    for cycle in cycles[1:]:
+        cycle["sae_at"] = 0.035
+    stop = start + len(cycles)
+    lines = ["bhatrimsense read energy: a read after a read, every supply of the macro",
+             PERIOD, HEADER, INSTANCE, STATIC, LOADS, pins(cycles, start),
+             "vperiod period_node 0 {tper}", "",
+             f".tran 1n {at(stop)} 0 {MAX_STEP}",
+             ".control", "run",
+             "let period = v(period_node)[0]", "let half = v(vdd)[0]/2",
+             "let power_vdd = -v(vdd)*i(vdd)", "let power_vpre = -v(vpre_raw)*i(vpre_src)",
+             "let power = power_vdd + power_vpre",
+             f"let from = {start + 2:.6g}*period", f"let to = {start + 3:.6g}*period",
+             "meas tran read_energy integ power from=$&from to=$&to",
+             "meas tran vpre_energy integ power_vpre from=$&from to=$&to",
+             "let read_pj = 1e12*read_energy", "let vpre_pj = 1e12*vpre_energy",
+             'echo "read_word_pj = $&read_pj"', 'echo "vpre_share_pj = $&vpre_pj"']
+    lines += read_measures(2, start, "c2")
+    lines += [f"meas tran q{b}_end find v(q{b}) at=$&to" for b in range(4)]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+if __name__ == "__main__":
+    (HERE / "checkerboard.sp").write_text(checkerboard())
+    (HERE / "access.sp").write_text(access())
+    (HERE / "energy.sp").write_text(energy())
