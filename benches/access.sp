@@ -93,7 +93,7 @@ rtrim3_0 trim_raw trim3_0 10k
 
 vperiod period_node 0 {tper}
 
-.tran 1n {5.1*tper} 0 0.5n
+.tran 1n {5.1*tper} 0 1n
 .control
 run
 let period = v(period_node)[0]
@@ -103,7 +103,7 @@ let half = supply/2
 let begin = 3.1*period
 let split_bit0 = v(xdut.sap0)-v(xdut.san0)
 meas tran reach when split_bit0=0.03 rise=1 td=$&begin
-meas tran enable_delay trig v(sae) val=$&half rise=1 td=$&begin targ v(xdut.sae_int) val=$&half rise=1 td=$&begin
+meas tran enable_delay trig v(sae_raw) val=$&half rise=1 td=$&begin targ v(xdut.sae_int) val=$&half rise=1 td=$&begin
 let offset = reach - begin - enable_delay + 1n
 let on2 = 2.1*period + offset
 let rise2 = on2 + 1n
@@ -123,7 +123,7 @@ echo "sae_after_clk_ns = $&offset_ns"
 set period_kept = $&period
 set supply_kept = $&supply
 let stop = 5.1*period
-tran 1n $&stop 0 0.5n
+tran 1n $&stop 0 1n
 let period = $period_kept
 let supply = $supply_kept
 let half = supply/2

@@ -93,7 +93,7 @@ rtrim3_0 trim_raw trim3_0 10k
 
 vperiod period_node 0 {tper}
 
-.tran 1n {4.1*tper} 0 0.5n
+.tran 1n {4.1*tper} 0 1n
 .control
 run
 let period = v(period_node)[0]

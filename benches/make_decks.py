@@ -18,7 +18,7 @@ T_INPUT = T_HIGH + 50 / 180   # inputs move mid low phase
 T_SAMPLE = T_HIGH + 30 / 180  # Q is sampled with SAE_INT low and precharge running
 EDGE = "1n"
 
-# The 0.5 ns step limit avoids a 'Timestep too small' that larger steps hit
+# The 1 ns step limit avoids a 'Timestep too small' that 2 ns steps hit
 # in the quiet part of a cycle. reltol 1e-3 with abstol 10 pA and vntol 10 uV
 # took 1.5 times fewer iterations than reltol 1e-4 on the first write cycle.
 HEADER = """.include design/design.spice
@@ -27,7 +27,7 @@ HEADER = """.include design/design.spice
 .include macro/bhatrimsense.spice
 .option method=gear reltol=1e-3 abstol=1e-11 vntol=1e-5
 """
-MAX_STEP = "0.5n"
+MAX_STEP = "1n"
 
 INSTANCE = """* MACRO
 xdut vdd 0 vpre clk ce we a5 a4 a3 a2 a1 a0 d3 d2 d1 d0 sae q3 q2 q1 q0 tm tp0 tp1 tp2 tp3 tn0 tn1 tn2 tn3
@@ -212,7 +212,7 @@ def access():
              f"let begin = {start + 3:.6g}*period",
              "let split_bit0 = v(xdut.sap0)-v(xdut.san0)",
              "meas tran reach when split_bit0=0.03 rise=1 td=$&begin",
-             "meas tran enable_delay trig v(sae) val=$&half rise=1 td=$&begin "
+             "meas tran enable_delay trig v(sae_raw) val=$&half rise=1 td=$&begin "
              "targ v(xdut.sae_int) val=$&half rise=1 td=$&begin",
              "let offset = reach - begin - enable_delay + 1n"]
     points = ["0 0"]
