@@ -27,14 +27,14 @@ xfn vss xn vss vss sg13_lv_nmos w=1.2u l=1u
 * A unit is on with its channel control at VSS and off at VDD. Long L lowers
 * the unit's threshold, so it stays inverted over more of the internal node's
 * swing at ss_cold.
-xcp0 cp0 xp cp0 vss sg13_lv_nmos w=0.25u l=1u   ; one step, about 3 mV at tt
-xcp1 cp1 xp cp1 vss sg13_lv_nmos w=0.5u l=1u
-xcp2 cp2 xp cp2 vss sg13_lv_nmos w=1u l=1u
-xcp3 cp3 xp cp3 vss sg13_lv_nmos w=2u l=1u
-xcn0 cn0 xn cn0 vss sg13_lv_nmos w=0.25u l=1u
-xcn1 cn1 xn cn1 vss sg13_lv_nmos w=0.5u l=1u
-xcn2 cn2 xn cn2 vss sg13_lv_nmos w=1u l=1u
-xcn3 cn3 xn cn3 vss sg13_lv_nmos w=2u l=1u
+xcp0 cp0 xp cp0 vss sg13_lv_nmos w=0.18u l=1u   ; one step, about 3 mV at tt
+xcp1 cp1 xp cp1 vss sg13_lv_nmos w=0.36u l=1u
+xcp2 cp2 xp cp2 vss sg13_lv_nmos w=0.72u l=1u
+xcp3 cp3 xp cp3 vss sg13_lv_nmos w=1.44u l=1u
+xcn0 cn0 xn cn0 vss sg13_lv_nmos w=0.18u l=1u
+xcn1 cn1 xn cn1 vss sg13_lv_nmos w=0.36u l=1u
+xcn2 cn2 xn cn2 vss sg13_lv_nmos w=0.72u l=1u
+xcn3 cn3 xn cn3 vss sg13_lv_nmos w=1.44u l=1u
 
 * TRIM DECODE
 * Sign 0 loads xn, so a positive code moves the flip point negative and

@@ -28,7 +28,7 @@
 * TRIM STEP
 * Offset removed by one code unit at tt, the seed of the production search.
 * The search picks codes from measured residuals, so this only centres it.
-.param sa_trim_step=3.7m
+.param sa_trim_step=2.8m
 
 * CLOCK PHASES AT SS_COLD
 * The precharge is sized to restore a full-swing write within a 100 ns CLK-low
