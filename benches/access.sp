@@ -1,5 +1,6 @@
 bhatrimsense access time: wordline rise to latched Q, two reads of changing data
 .param tper={vdd < 0.575 ? 180n : (vdd < 0.63 ? 100n : 60n)}
+.param tmax={vdd < 0.575 ? 1n : 0.5n}
 .include design/design.spice
 .include cells/sa_core.spice
 .include macro/array.spice
@@ -92,8 +93,9 @@ rtrim3_1 trim_raw trim3_1 10k
 rtrim3_0 trim_raw trim3_0 10k
 
 vperiod period_node 0 {tper}
+vtmax tmax_node 0 {tmax}
 
-.tran 1n {5.1*tper} 0 1n
+.tran 1n {5.1*tper} 0 {tmax}
 .control
 run
 let period = v(period_node)[0]
@@ -120,10 +122,11 @@ let fall4 = off4 + 1n
 alter @vsae[pwl] = [ 0 0 $&on2 0 $&rise2 $&supply $&off2 $&supply $&fall2 0 $&on3 0 $&rise3 $&supply $&off3 $&supply $&fall3 0 $&on4 0 $&rise4 $&supply $&off4 $&supply $&fall4 0 ]
 let offset_ns = 1e9*offset
 echo "sae_after_clk_ns = $&offset_ns"
+let step_limit = v(tmax_node)[0]
 set period_kept = $&period
 set supply_kept = $&supply
 let stop = 5.1*period
-tran 1n $&stop 0 1n
+tran 1n $&stop 0 $&step_limit
 let period = $period_kept
 let supply = $supply_kept
 let half = supply/2

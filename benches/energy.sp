@@ -1,5 +1,6 @@
 bhatrimsense read energy: a read after a read, every supply of the macro
 .param tper={vdd < 0.575 ? 180n : (vdd < 0.63 ? 100n : 60n)}
+.param tmax={vdd < 0.575 ? 1n : 0.5n}
 .include design/design.spice
 .include cells/sa_core.spice
 .include macro/array.spice
@@ -93,7 +94,7 @@ rtrim3_0 trim_raw trim3_0 10k
 
 vperiod period_node 0 {tper}
 
-.tran 1n {4.1*tper} 0 1n
+.tran 1n {4.1*tper} 0 {tmax}
 .control
 run
 let period = v(period_node)[0]

@@ -18,16 +18,18 @@ T_INPUT = T_HIGH + 50 / 180   # inputs move mid low phase
 T_SAMPLE = T_HIGH + 30 / 180  # Q is sampled with SAE_INT low and precharge running
 EDGE = "1n"
 
-# The 1 ns step limit avoids a 'Timestep too small' that 2 ns steps hit
-# in the quiet part of a cycle. reltol 1e-3 with abstol 10 pA and vntol 10 uV
-# took 1.5 times fewer iterations than reltol 1e-4 on the first write cycle.
+# The step limit avoids a 'Timestep too small' that longer steps hit in the
+# quiet part of a cycle: 1 ns ran clean at 0.55 V, but at 0.6 and 0.66 V only
+# 0.5 ns did. reltol 1e-3 with abstol 10 pA and vntol 10 uV took 1.5 times
+# fewer iterations than reltol 1e-4 on the first write cycle.
 HEADER = """.include design/design.spice
 .include cells/sa_core.spice
 .include macro/array.spice
 .include macro/bhatrimsense.spice
 .option method=gear reltol=1e-3 abstol=1e-11 vntol=1e-5
 """
-MAX_STEP = "1n"
+MAX_STEP = "{tmax}"
+STEP_LIMIT = ".param tmax={vdd < 0.575 ? 1n : 0.5n}"
 
 INSTANCE = """* MACRO
 xdut vdd 0 vpre clk ce we a5 a4 a3 a2 a1 a0 d3 d2 d1 d0 sae q3 q2 q1 q0 tm tp0 tp1 tp2 tp3 tn0 tn1 tn2 tn3
@@ -140,7 +142,7 @@ def checkerboard():
     stop = start + len(cycles)
 
     lines = ["bhatrimsense checkerboard: every word written, then every word read back",
-             ".param inverse=0", PERIOD, HEADER, INSTANCE, STATIC, LOADS, pins(cycles, start),
+             ".param inverse=0", PERIOD, STEP_LIMIT, HEADER, INSTANCE, STATIC, LOADS, pins(cycles, start),
              "* EXPECTED DATA", "vinverse inverse_node 0 {inverse}",
              "vperiod period_node 0 {tper}", "",
              f".tran 1n {at(stop)} 0 {MAX_STEP}", ".save v(q0) v(q1) v(q2) v(q3) v(vdd) v(inverse_node) v(period_node)",
@@ -202,8 +204,8 @@ def access():
     stop = start + len(cycles)
     reads = (2, 3, 4)
     lines = ["bhatrimsense access time: wordline rise to latched Q, two reads of changing data",
-             PERIOD, HEADER, INSTANCE, STATIC, LOADS, pins(cycles, start),
-             "vperiod period_node 0 {tper}", "",
+             PERIOD, STEP_LIMIT, HEADER, INSTANCE, STATIC, LOADS, pins(cycles, start),
+             "vperiod period_node 0 {tper}", "vtmax tmax_node 0 {tmax}", "",
              f".tran 1n {at(stop)} 0 {MAX_STEP}",
              ".control", "run",
              "let period = v(period_node)[0]", "let supply = v(vdd)[0]", "let half = supply/2",
@@ -224,9 +226,10 @@ def access():
     # is kept in variables.
     lines += ["alter @vsae[pwl] = [ " + " ".join(points) + " ]",
               "let offset_ns = 1e9*offset", 'echo "sae_after_clk_ns = $&offset_ns"',
+              "let step_limit = v(tmax_node)[0]",
               "set period_kept = $&period", "set supply_kept = $&supply",
               f"let stop = {stop:.6g}*period",
-              f"tran 1n $&stop 0 {MAX_STEP}",
+              "tran 1n $&stop 0 $&step_limit",
               "let period = $period_kept", "let supply = $supply_kept", "let half = supply/2"]
     for cycle, row, edge in ((3, 1, "rise"), (4, 0, "fall")):
         lines += read_measures(cycle, start, f"c{cycle}")
@@ -250,7 +253,7 @@ def energy():
         cycle["sae_at"] = 0.035
     stop = start + len(cycles)
     lines = ["bhatrimsense read energy: a read after a read, every supply of the macro",
-             PERIOD, HEADER, INSTANCE, STATIC, LOADS, pins(cycles, start),
+             PERIOD, STEP_LIMIT, HEADER, INSTANCE, STATIC, LOADS, pins(cycles, start),
              "vperiod period_node 0 {tper}", "",
              f".tran 1n {at(stop)} 0 {MAX_STEP}",
              ".control", "run",

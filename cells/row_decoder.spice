@@ -27,20 +27,30 @@ xout3_na out3 high_n vss vss sg13_lv_nmos w=0.4u l=0.13u        $ single device 
 xout3_nb out3 low_n vss vss sg13_lv_nmos w=0.4u l=0.13u         $ single device pulls down
 .ends
 
+* ROW GROUP
+* The four rows of a high line share the WLEN and high devices of their
+* pull-down stack, so WLEN drives four NMOS gates instead of sixteen. The
+* shared node is left near VDD when WLEN falls, so an address change in the
+* low phase only shares a little charge onto wl_n while the WLEN PMOS holds it.
+.subckt row_decoder_group high low0 low1 low2 low3 wlen wl0 wl1 wl2 wl3 vdd vss
+xshare_ne shared wlen foot vss sg13_lv_nmos w=3u l=0.13u        $ one row's current, shared by four rows
+xshare_nh foot high vss vss sg13_lv_nmos w=6u l=0.13u           $ static gate, wide at no energy cost
+
+xrow0 low0 high wlen shared wl0 vdd vss row_decoder_row
+xrow1 low1 high wlen shared wl1 vdd vss row_decoder_row
+xrow2 low2 high wlen shared wl2 vdd vss row_decoder_row
+xrow3 low3 high wlen shared wl3 vdd vss row_decoder_row
+.ends
+
 * ROW GATE AND WORDLINE DRIVER
-.subckt row_decoder_row low high wlen wl vdd vss
+.subckt row_decoder_row low high wlen shared wl vdd vss
 xgate_pl wl_n low vdd vdd sg13_lv_pmos w=0.3u l=0.13u           $ address changes only in the low phase
 xgate_ph wl_n high vdd vdd sg13_lv_pmos w=0.3u l=0.13u          $ address changes only in the low phase
 xgate_pe wl_n wlen vdd vdd sg13_lv_pmos w=1u l=0.13u            $ sets the wordline fall
-
-* WLEN is placed at the top of the stack because it arrives last. Address
-* changes then only move the inner nodes while the gate is held off.
-xgate_ne wl_n wlen mid_high vss sg13_lv_nmos w=2.4u l=0.13u     $ stack of three, sharp edge into the driver
-xgate_nh mid_high high mid_low vss sg13_lv_nmos w=2.4u l=0.13u  $ stack of three
-xgate_nl mid_low low vss vss sg13_lv_nmos w=2.4u l=0.13u        $ stack of three
+xgate_nl wl_n low shared vss sg13_lv_nmos w=3u l=0.13u          $ stack of three, small shared node
 
 xdrive_p wl wl_n vdd vdd sg13_lv_pmos w=4u l=0.13u              $ 15 fF wordline under 2 ns at ss_cold
-xdrive_n wl wl_n vss vss sg13_lv_nmos w=1u l=0.13u              $ holds idle rows low, fall not timed
+xdrive_n wl wl_n vss vss sg13_lv_nmos w=1.2u l=0.13u            $ holds idle rows low, fall not timed
 .ends
 
 .subckt row_decoder a5 a4 a3 a2 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vss
@@ -49,20 +59,8 @@ xlow a3 a2 low0 low1 low2 low3 vdd vss row_decoder_predecode
 xhigh a5 a4 high0 high1 high2 high3 vdd vss row_decoder_predecode
 
 * ROWS
-xrow0 low0 high0 wlen wl0 vdd vss row_decoder_row
-xrow1 low1 high0 wlen wl1 vdd vss row_decoder_row
-xrow2 low2 high0 wlen wl2 vdd vss row_decoder_row
-xrow3 low3 high0 wlen wl3 vdd vss row_decoder_row
-xrow4 low0 high1 wlen wl4 vdd vss row_decoder_row
-xrow5 low1 high1 wlen wl5 vdd vss row_decoder_row
-xrow6 low2 high1 wlen wl6 vdd vss row_decoder_row
-xrow7 low3 high1 wlen wl7 vdd vss row_decoder_row
-xrow8 low0 high2 wlen wl8 vdd vss row_decoder_row
-xrow9 low1 high2 wlen wl9 vdd vss row_decoder_row
-xrow10 low2 high2 wlen wl10 vdd vss row_decoder_row
-xrow11 low3 high2 wlen wl11 vdd vss row_decoder_row
-xrow12 low0 high3 wlen wl12 vdd vss row_decoder_row
-xrow13 low1 high3 wlen wl13 vdd vss row_decoder_row
-xrow14 low2 high3 wlen wl14 vdd vss row_decoder_row
-xrow15 low3 high3 wlen wl15 vdd vss row_decoder_row
+xgroup0 high0 low0 low1 low2 low3 wlen wl0 wl1 wl2 wl3 vdd vss row_decoder_group
+xgroup1 high1 low0 low1 low2 low3 wlen wl4 wl5 wl6 wl7 vdd vss row_decoder_group
+xgroup2 high2 low0 low1 low2 low3 wlen wl8 wl9 wl10 wl11 vdd vss row_decoder_group
+xgroup3 high3 low0 low1 low2 low3 wlen wl12 wl13 wl14 wl15 vdd vss row_decoder_group
 .ends
