@@ -89,8 +89,15 @@ def read_commands(head, value, width, code, write_first=True):
 
 
 def read(session, head, value, width, code, write_first=True):
-    """Split at SAE_INT in mV, and Q over VDD after a full read (None without the write and Q)."""
-    text = session.run(read_commands(head, value, width, code, write_first))
+    """Split at SAE_INT in mV, and Q over VDD after a full read (None without the write and Q).
+
+    A transient that stops on 'Timestep too small' at reltol 1e-3 is run once
+    more at 1e-4, as the trim comparisons are.
+    """
+    commands = read_commands(head, value, width, code, write_first)
+    text = session.run(["option reltol=1e-3"] + commands)
+    if "Timestep too small" in text:
+        text = session.run(["option reltol=1e-4"] + commands)
     return parse_read(text, write_first)
 
 
