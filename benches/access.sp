@@ -1,11 +1,11 @@
 bhatrimsense access time: wordline rise to latched Q, two reads of changing data
 .param tper={vdd < 0.575 ? 180n : (vdd < 0.63 ? 100n : 60n)}
-.param tmax={vdd < 0.575 ? 1n : 0.5n}
+.param tmax=0.5n
 .include design/design.spice
 .include cells/sa_core.spice
 .include macro/array.spice
 .include macro/bhatrimsense.spice
-.option method=gear reltol=1e-3 abstol=1e-11 vntol=1e-5 klu
+.option method=gear reltol=1e-3 abstol=1e-11 vntol=1e-5
 
 * MACRO
 xdut vdd 0 vpre clk ce we a5 a4 a3 a2 a1 a0 d3 d2 d1 d0 sae q3 q2 q1 q0 tm tp0 tp1 tp2 tp3 tn0 tn1 tn2 tn3
