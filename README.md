@@ -29,7 +29,44 @@ TRIM0..3[4:0] ---------------------------->| trim caps, test gates |
                                            +-----------------------+
 ```
 
-RESULTS_TABLE
+## Results
+
+Every figure here comes from one run of `make ci` (which runs `signoff run signoff/bhatrimsense.toml`) on commit 471abd5, in a clean clone on an 8-core machine, and every one is from the schematic: transistor netlists with estimated wire loads, nothing extracted. The table is the one that run wrote. That run ended SIGNOFF FAIL only because the two unmet offset and column rows were not yet in `signoff/pending`; they are listed there now, with the model row. The run was not repeated with the new list. Stretch rows gate nothing.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| checkerboard written to all 64 words and read back | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
+| inverse checkerboard written to all 64 words and read back | at most 0 | 0 | bits | tt inverse=1 | 0 | 0 | met on the schematic |
+| offset sigma before trim | at most 12 | 3.6856 | mV | tt, sigma of 100 samples | 3.6856 | 3.6856 | met on the schematic |
+| offset sigma before trim, stretch | at most 8 | 3.6856 | mV | tt, sigma of 100 samples | 3.6856 | 3.6856 | met on the schematic (stretch) |
+| offset magnitude after trim, code found at 25 C and 0.6 V | at most 8 |  | mV |  |  |  | not measured |
+| offset magnitude after trim, stretch | at most 4 |  | mV |  |  |  | not measured (stretch) |
+| critical column read after trim, 30 mV across the amplifier inputs when it fires | at most 0 |  | bits |  |  |  | not measured |
+| wordline rise to latched data | at most 40 | 39.129 | ns | ss_cold | 32.92 | 39.129 | met on the schematic |
+| split across the amplifier inputs when sense enable reaches them | at least 30 | 53.465 | mV | ss_cold | 53.465 | 53.739 | met on the schematic |
+| read energy per four-bit word, every supply | at most 0.4 | 0.34493 | pJ | tt | 0.34493 | 0.34493 | met on the schematic |
+| transistor offset over model sigma; within 20% means 1/1.2 to 1/0.8 | at least 0.8333, at most 1.25 |  |  |  |  |  | not measured |
+
+What that run showed beyond the table:
+
+- Offset after trim was not measured as a row because one ss_cold sample stopped the bench (its flip point lay beyond -40 mV at code 0). Over the samples that ran, the worst residual was 1.8 mV at tt, 10.2 mV at ss_cold, 6.1 mV at ff_hot, 4.5 mV at sf_cold and 2.7 mV at fs_hot. The measured trim step (median over samples) was 3.5 mV a code at tt, 1.05 mV at ss_cold, 7.0 mV at ff_hot, 1.8 mV at sf_cold and 3.9 mV at fs_hot, so the step does not track the trim point (`doc/failures/`).
+- The critical column read every value correctly in all 150 samples that ran, but 18 samples stopped the bench because their split at SAE_INT after the write fell outside 29 to 31 mV (worst 17.9 mV at sf_cold).
+- Every checkerboard corner read 0 bit errors, with Q at its rail when sampled after SAE_INT had fallen.
+- The access bench fired SAE 23.5 ns after CLK at ss_cold; the energy bench's split at SAE_INT was 37 mV at tt, with 0.065 pJ of the 0.345 pJ drawn from VPRE.
+
+### CPU time
+
+Each ngspice run is single-threaded, so a run's wall time in the CI run above is close to its CPU time (the machine was fully loaded, which stretches both). The plan's estimates are beside them.
+
+| Bench | Runs | Per run (CI run) | Total | Plan per run | Plan total |
+|---|---|---|---|---|---|
+| checkerboard | 6 | 20 min (ff_hot) to 36 min (ss_cold, sf_cold) | 164 min | 20 min | 120 min |
+| offset | 260 | 38 s (tt) to 62 s (ss_cold) | 213 min | 14 s | 60 min |
+| column | 150 | 62 s (ff_hot) to 85 s (ss_cold) | 186 min | 20 s | 50 min |
+| access | 1 | 2.8 min | 2.8 min | 2 min | 2 min |
+| energy | 1 | 0.9 min | 0.9 min | 2 min | 2 min |
+
+The whole `make ci` took 77 minutes on 8 cores, inside CI's 120 minutes but well over the 30 we aim at. The whole-macro decks are held to a 0.5 ns step (`doc/failures/macro-timestep-too-small.md`), which sets the checkerboard's length. The offset and column benches already share one ngspice session per condition, fire all four amplifiers in each transient, run comparisons at reltol 1e-3 and stop the wordline search at SAE_INT; no row or sample was cut. The model bench is not built yet.
 
 ## Ports
 
