@@ -19,7 +19,8 @@
 * the inputs both outputs sat near 0.2 V for 60 ns and never resolved. At
 * alpha = 2 the same input resolves within 40 ns. The trim gain drift did not
 * depend on alpha between 2 and 8 (ff_hot over its trim point 1.28, ss_cold
-* over its trim point 0.75, measured on the amplifier alone), so the choice
+* over its trim point 0.75, measured on the amplifier alone in a scratch
+* schematic testbench that the project does not keep), so the choice
 * is set by regeneration at ss_cold.
 .param sa_win=4u
 .param sa_lin=1u

@@ -16,7 +16,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - A capacitive trim cancels (dC/C)(I/gm) of the input pair, and MOS-gate units change with VDD minus VT, so a code found at 25 C and 0.6 V over- or under-trims at the hot and cold corners.
      - serious
      - A fixed bank of the same MOS-gate unit loads both internal nodes, so the trim acts as a ratio. Units are 1 um long, which lowers their threshold and keeps them inverted over more of the internal swing at ss_cold. The step still moves with corner (see the offset bench's ``trim_step_mv``), so the untrimmed sigma is the lever.
-     - ``offset_trimmed`` at all five corners, which is not met yet: at ss_cold the measured step falls to 0.05 to 1.7 mV a code and one sample keeps 10.2 mV (see ``doc/failures``). The offset bench prints the measured step at each corner and sample. The sweep of trim step against corner outside CI is not run yet.
+     - ``offset_trimmed`` at all five corners, which is not met yet: in the CI run of commit 471abd5 (schematic) the measured step at ss_cold fell to 0.05 to 1.7 mV a code and one sample kept 10.2 mV (see ``doc/failures``). The offset bench prints the measured step at each corner and sample. The sweep of trim step against corner outside CI is not run yet.
    * - R2
      - With VPRE far below VDD the input pair, mux and precharge PMOS starve at ss_cold and the access time doubles.
      - serious

@@ -1,6 +1,6 @@
 # Sense enable ahead of the wordline in the access bench
 
-The first access run at ss_cold measured 0.03 mV across the amplifier inputs at SAE_INT and no access time.
+The first access run at ss_cold (schematic, `signoff sim` of the access bench) measured 0.03 mV across the amplifier inputs at SAE_INT and no access time.
 
 Cause: SAE was placed 17 ns after CLK from block timing. SAE_INT arrived before WLEN had risen, and since SAE_INT ends WLEN, the wordline never opened.
 
