@@ -1,16 +1,25 @@
 PYTHON ?= python3
+PIP := $(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check --root-user-action=ignore
 CONFIG := signoff/bhatrimsense.toml
-GENERATED := macro/array.spice benches/checkerboard.sp benches/access.sp benches/energy.sp
+CONFIGS := signoff/sa_core.toml $(CONFIG)
+GENERATED := macro/array.spice benches/checkerboard.sp benches/access.sp benches/energy.sp benches/wordline.sp
 
-.PHONY: all generate check-generated test checkerboard signoff ci lock
+.PHONY: all setup generate check-generated test layout kit-rules checkerboard signoff ci history crossings lock
 
-all: generate
+all: generate layout
+
+# PYTHON PACKAGES
+# The layout script needs the klayout module and the tests need pytest; a new
+# machine may lack either.
+setup:
+	@$(PYTHON) -c "import klayout.db" 2>/dev/null || $(PIP) klayout
+	@$(PYTHON) -m pytest --version >/dev/null 2>&1 || $(PIP) pytest
 
 # GENERATED NETLISTS AND DECKS
 macro/array.spice: macro/make_array.py
 	$(PYTHON) macro/make_array.py $@
 
-benches/checkerboard.sp benches/access.sp benches/energy.sp: benches/make_decks.py
+benches/checkerboard.sp benches/access.sp benches/energy.sp benches/wordline.sp: benches/make_decks.py
 	$(PYTHON) benches/make_decks.py
 
 generate: $(GENERATED)
@@ -22,18 +31,47 @@ check-generated:
 	git diff --exit-code -- $(GENERATED)
 
 # TESTS
-test:
+test: setup
 	$(PYTHON) -m pytest -q tests
 
+# DRAWN CORE
+# The core is drawn from the cell netlists with the kit's PCells; its GDS and
+# the schematic that LVS reads go to build/ and are never committed.
+layout: setup build/sa_core.gds
+
+build/sa_core.gds: layout/sa_core.py cells/sense_amp.spice cells/sa_core.spice design/design.spice
+	$(PYTHON) layout/sa_core.py $@
+
+kit-rules: layout
+	$(PYTHON) layout/kit_rules.py build/sa_core.gds
+
 # MAIN JOB
-checkerboard: generate
+checkerboard: generate layout
 	signoff sim $(CONFIG) checkerboard --corner tt
 
 # SIGN-OFF
-signoff: generate
-	signoff run $(CONFIG)
+# Every configuration runs even when an earlier one fails.
+signoff: generate layout
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-ci: check-generated test signoff
+ci: check-generated test kit-rules signoff
+
+# OUTSIDE CI
+# The untrimmed offset after Q held 1 and after it held 0, on 10 dies.
+history: generate layout
+	OFFSET_HISTORY=1 signoff sim $(CONFIG) offset --corner tt --samples 10
+	OFFSET_HISTORY=1 signoff sim $(CONFIG) offset --corner ss_cold --samples 10
+
+# Each block's shortest benches at the crossings of the specification's
+# ranges: slow and cold at the high supply, fast and hot at the low supply,
+# and the wire loads of the other extreme against each process extreme.
+CROSSINGS := "ss_cold vdd=0.66" "ff_hot vdd=0.55" "ss_cold wire=0.9" "ff_hot wire=1.1"
+crossings: generate layout
+	@for crossing in $(CROSSINGS); do set -- $$crossing; \
+	  for bench in access wordline; do signoff sim $(CONFIG) $$bench --corner $$1 --at $$2; done; \
+	  for bench in offset column; do signoff sim $(CONFIG) $$bench --corner $$1 --at $$2 --samples 2; done; \
+	  signoff sim signoff/sa_core.toml core_offset --corner $$1 --at $$2 --samples 2; \
+	done
 
 # Refreshes the project's copy of the locked rows; never run in CI.
 lock:

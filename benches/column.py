@@ -7,166 +7,216 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from read_slice import comparison_commands, design_parameter, header, header_vdd, slice_deck  # noqa: E402
-from trim import NgspiceSession, TrimError, code_bits, find_codes, write_table  # noqa: E402
+from read_slice import (TestModeCycles, Waveforms, design_parameter, header, header_vdd, probe,  # noqa: E402
+                        run_bench, slice_deck)
+from trim import CycleSession, NgspicePipe, TrimError, code_bits, find_codes, write_table  # noqa: E402
+from trim.log import HIGH, LOW, NUMBER  # noqa: E402
 
 TRIM_TEMP = 25
 TRIM_VDD = 0.6
 RANGE_MV = 40.0
 
 # READ TIMING
-# One write of the opposite data into row 14 (a full swing on the pair), a
-# 100 ns precharge, then the read of row 15. The wordline pulse starts once
+# Each trial writes the opposite data into row 14 (a full swing on the pair)
+# and then reads row 15, in one running transient, so the pulse width search
+# runs on the very cycle pair that is judged. The wordline pulse starts once
 # the mux is on at ss_cold (SELk_N about 29 ns after CLK) and SAE follows the
 # end of the pulse by 20 ns, so the split has settled on the bitline and on
-# the amplifier inputs.
-T_CLK = 5e-9
+# the amplifier inputs. WE and D0 rise 10 ns before the write and fall mid
+# low phase after it. The times are those of
+# 0.55 V and scale with the clock period of the macro testbenches at higher
+# supplies (100 ns at 0.6 V, 60 ns at 0.66 V, against 180 ns).
 T_HIGH = 80e-9
 T_LOW = 100e-9
 T_WRITE_WL = (30e-9, 75e-9)
 T_WL_AFTER_CLK = 35e-9
 T_SETTLE = 20e-9
-T_SAE_HIGH = 60e-9
+T_SAE_HIGH = 40e-9
+T_CLK_AFTER_SAE = 5e-9
 T_SAMPLE_AFTER_CLK_FALL = 30e-9
-T_ENABLE_WAIT = 25e-9   # SAE to SAE_INT is about 16 ns at ss_cold
+T_READ_LOW = 50e-9        # after a read the bitlines carry only the split
+T_SETUP = 10e-9           # WE and D0 before the write's CLK rise
+T_LOOK = 0.5e-9
+EDGE = 1e-9
+WL_EDGE = 0.1e-9
 
 TARGET_MV = 30.0
 WINDOW_MV = (29.0, 31.0)
-AIM_MV = 0.5
+AIM_MV = 0.8
 WIDTHS = 10         # wordline pulse widths tried at most in each of the two phases
-FIRST_WIDTH = 0.3e-9
+# The search of each corner starts where this bench's first runs landed
+# (schematic). It converges from any start, so a poor seed costs trials only.
+FIRST_WIDTH = {"tt": 0.42e-9, "ss_cold": 2.6e-9, "ff_hot": 0.18e-9, "sf_cold": 1.32e-9, "fs_hot": 0.44e-9}
+OTHER_WIDTH = 1e-9
+LIVE_MV = 3.0       # a split below this comes from a pulse too short to open the wordline
 
 
-def pwl(points):
-    return "[ " + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + " ]"
+def period_scale(vdd):
+    """The clock period at this supply over the one at 0.55 V, as the macro testbenches use."""
+    return 1.0 if vdd < 0.575 else (100 / 180 if vdd < 0.63 else 60 / 180)
 
 
-def pulse(vdd, start, stop, edge=1e-9):
-    return [(0, 0), (start, 0), (start + edge, vdd), (stop + edge, vdd), (stop + 2 * edge, 0)]
+class ColumnTrials:
+    """Write-then-read trials of the critical column, one after another in one transient."""
+
+    def __init__(self, head, value, code):
+        self.vdd = header_vdd(head)
+        self.scale = period_scale(self.vdd)
+        self.value = value
+        self.code = code
+        self.restart()
+
+    def restart(self):
+        self.time = 0.0
+        self.running = False
+        self.waves = Waveforms({f"v{name}": 0.0 for name in ("clk", "we", "d0", "wl14", "wl15", "sae")})
+
+    def _pulse(self, name, start, stop, edge=EDGE):
+        self.events.setdefault(f"v{name}", []).extend([(start, 0.0), (start + edge, self.vdd), (stop, self.vdd),
+                                                       (stop + edge, 0.0)])
+
+    def commands(self, width):
+        """One write of the opposite value into row 14, then the read of row 15 with the given pulse."""
+        k = self.scale
+        start = self.time + EDGE
+        write = start + k * T_SETUP
+        read = write + k * (T_HIGH + T_LOW)
+        wordline = read + k * T_WL_AFTER_CLK
+        sae = wordline + width + k * T_SETTLE
+        sae_fall = sae + EDGE + k * T_SAE_HIGH
+        clk_fall = sae_fall + k * T_CLK_AFTER_SAE
+        sample = clk_fall + EDGE + k * T_SAMPLE_AFTER_CLK_FALL
+        end = clk_fall + EDGE + k * T_READ_LOW
+
+        # WE and D0 move mid low phase, before and after the write cycle
+        self.events = {}
+        self._pulse("we", start, write + k * (T_HIGH + T_LOW / 2))
+        if self.value == 0:
+            self._pulse("d0", start, write + k * (T_HIGH + T_LOW / 2))
+        self._pulse("clk", write, write + k * T_HIGH)
+        self._pulse("wl14", write + k * T_WRITE_WL[0], write + k * T_WRITE_WL[1])
+        self._pulse("clk", read, clk_fall)
+        self._pulse("wl15", wordline, wordline + width, WL_EDGE)
+        self._pulse("sae", sae, sae_fall)
+
+        commands = []
+        if not self.running:
+            commands += ["alter vtm dc = 0"]
+            sign, magnitude = code_bits(self.code)
+            for bit, level in zip((4, 3, 2, 1, 0), [sign] + magnitude):
+                commands.append(f"alter @vtrim0_{bit}[pwl] = [ 0 {self.vdd if level else 0} ]")
+        commands += self.waves.commands(self.events, end, self.running)
+
+        # The split is taken where SAE_INT crosses half supply, the outputs
+        # just before SAE falls and Q once CLK has fallen.
+        commands += [f"meas tran enable when v(sae_int)={self.vdd / 2} rise=1 td={read:.9g}",
+                     "meas tran input_p find v(sap0) at=$&enable",
+                     "meas tran input_n find v(san0) at=$&enable",
+                     "let split_mv = 1000*(input_p-input_n)",
+                     'echo "split_mv = $&split_mv"']
+        for name, node, when in (("outp0", "outp0", sae_fall - T_LOOK), ("outn0", "outn0", sae_fall - T_LOOK),
+                                 ("decide0", "q0", sample)):
+            commands += probe(name, node, when, self.vdd)
+        self.running = True
+        self.time = end
+        return commands
 
 
-def read_commands(head, value, width, code, write_first=True):
-    """Read row 15 with a wordline pulse of the given width, after writing the opposite value into row 14.
+def parse_trial(text):
+    """Split at SAE_INT in mV, and the value read: 1, 0, or None where the amplifier had not resolved."""
+    values = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        if "Error" in line or "error:" in line or "Timestep too small" in line:
+            raise TrimError(f"ngspice error on log line {number}: {line.strip()}")
+        match = re.match(r"^(split_mv|outp0|outn0|decide0) = (.*)$", line)
+        if not match:
+            continue
+        if not NUMBER.fullmatch(match.group(2).strip()):
+            raise TrimError(f"{match.group(1)} on log line {number} is not a number: {match.group(2)!r}")
+        if match.group(1) in values:
+            raise TrimError(f"{match.group(1)} is reported twice")
+        values[match.group(1)] = float(match.group(2))
+    missing = [name for name in ("split_mv", "outp0", "outn0", "decide0") if name not in values]
+    if missing:
+        raise TrimError("a read printed no " + ", ".join(missing))
 
-    Without the write the transient stops once SAE_INT is up, which is all the
-    pulse width search needs.
-    """
-    vdd = header_vdd(head)
-    read_clk = T_CLK + T_HIGH + T_LOW if write_first else T_CLK
-    wl_start = read_clk + T_WL_AFTER_CLK
-    sae = wl_start + width + T_SETTLE
-    clk_fall = sae + T_SAE_HIGH + 5e-9
-    sample = clk_fall + T_SAMPLE_AFTER_CLK_FALL
-    mid_low = T_CLK + T_HIGH + T_LOW / 2
-    opposite = vdd * (1 - value)
-    clock = [(0, 0), (read_clk, 0), (read_clk + 1e-9, vdd), (clk_fall, vdd), (clk_fall + 1e-9, 0)]
-    if write_first:
-        clock = pulse(vdd, T_CLK, T_CLK + T_HIGH) + clock[1:]
-        write = [f"alter @vwe[pwl] = {pwl([(0, vdd), (mid_low, vdd), (mid_low + 1e-9, 0)])}",
-                 f"alter @vd0[pwl] = {pwl([(0, opposite), (mid_low, opposite), (mid_low + 1e-9, 0)])}",
-                 f"alter @vwl14[pwl] = {pwl(pulse(vdd, T_CLK + T_WRITE_WL[0], T_CLK + T_WRITE_WL[1]))}"]
+    # A read counts only where the amplifier parted its outputs to the rails
+    # and Q followed them; anything else is a read error, never a guess.
+    outp, outn, q = values["outp0"], values["outn0"], values["decide0"]
+    if outp > HIGH and outn < LOW and q > HIGH:
+        result = 1
+    elif outp < LOW and outn > HIGH and q < LOW:
+        result = 0
     else:
-        write = [f"alter @vwe[pwl] = {pwl([(0, 0), (1e-9, 0)])}", f"alter @vd0[pwl] = {pwl([(0, 0), (1e-9, 0)])}",
-                 f"alter @vwl14[pwl] = {pwl([(0, 0), (1e-9, 0)])}"]
-    commands = ["alter vtm dc = 0", f"alter @vclk[pwl] = {pwl(clock)}", *write,
-                f"alter @vwl15[pwl] = {pwl(pulse(vdd, wl_start, wl_start + width, 0.1e-9))}",
-                f"alter @vsae[pulse] = [ 0 {vdd} {sae:.6g} 1n 1n {T_SAE_HIGH:.6g} 1u ]"]
-    sign, magnitude = code_bits(code)
-    for bit, level in zip((4, 3, 2, 1, 0), [sign] + magnitude):
-        commands.append(f"alter vtrim0_{bit} dc = {vdd if level else 0}")
-    stop = sample + 1e-9 if write_first else sae + T_ENABLE_WAIT
-    commands += [f"tran 1n {stop:.6g} 0 2n",
-                 f"meas tran enable when v(sae_int)={vdd / 2} rise=1",
-                 "meas tran input_p find v(sap0) at=$&enable",
-                 "meas tran input_n find v(san0) at=$&enable",
-                 "let split_mv = 1000*(input_p-input_n)",
-                 'echo "split_mv = $&split_mv"']
-    if write_first:
-        commands += [f"meas tran q0_end find v(q0) at={sample:.6g}",
-                     f"let decide0_value = q0_end/{vdd}",
-                     'echo "decide0 = $&decide0_value"']
-    return commands
+        result = None
+    return values["split_mv"], result
 
 
-def read(session, head, value, width, code, write_first=True):
-    """Split at SAE_INT in mV, and Q over VDD after a full read (None without the write and Q).
+class ColumnSession(NgspicePipe):
+    """The critical column slice at the corner; each call is one write-then-read trial."""
 
-    A transient that stops on 'Timestep too small' at reltol 1e-3 is run once
-    more at 1e-4, as the trim comparisons are.
+    def __init__(self, head, value, code, workdir):
+        self.trials = ColumnTrials(head, value, code)
+        self.count = 0
+        super().__init__(slice_deck(head, cell_value=value), workdir)
+
+    def start(self):
+        super().start()
+        self.trials.restart()
+
+    def __call__(self, width):
+        # A transient that stops is started again from a new operating point,
+        # once, at reltol 1e-4.
+        self.count += 1
+        name = f"trial{self.count:03d}"
+        try:
+            return parse_trial(self.send(self.trials.commands(width), name))
+        except TrimError:
+            self.start()
+            return parse_trial(self.send(["option reltol=1e-4"] + self.trials.commands(width), f"{name}.retry1"))
+
+
+def search_width(trial, start, slope=None, sign=1):
+    """Wordline pulse width whose split at SAE_INT is within AIM_MV of 30 mV.
+
+    trial(width) runs one write-then-read and returns (split_mv, value), and
+    sign is that of the split the stored value gives (+1 for 1). At 85 C the
+    other cells' leakage can part the pair the wrong way under a short pulse,
+    which counts as a pulse too short. Below some width the kit buffer on the
+    wordline swallows the pulse, and beyond it the split rises steeply and
+    then flattens. Once widths on both sides of 30 mV are known, the next one
+    is interpolated between the nearest two, or halfway where the same side
+    came back twice running. Before that the width is doubled (or halved)
+    while the split stays on one side, unless a slope (mV per second) from an
+    earlier search gives a secant step. Returns the last width tried, which
+    is the judged read, with its trial's result and the slope last seen.
     """
-    commands = read_commands(head, value, width, code, write_first)
-    text = session.run(["option reltol=1e-3"] + commands)
-    if "Timestep too small" in text:
-        text = session.run(["option reltol=1e-4"] + commands)
-    return parse_read(text, write_first)
-
-
-def parse_read(text, with_q=True):
-    split = re.findall(r"^split_mv = (\S+)$", text, re.M)
-    decide = re.findall(r"^decide0 = (\S+)$", text, re.M)
-    if "Error" in text or "error:" in text or len(split) != 1 or len(decide) != (1 if with_q else 0):
-        raise TrimError("a read gave no split at SAE_INT, or no Q, or an ngspice error")
-    try:
-        return float(split[0]), float(decide[0]) if with_q else None
-    except ValueError as error:
-        raise TrimError(f"a read printed something other than a number: {error}") from error
-
-
-def calibrated_read(head, value, code, folder, start=None):
-    """Find the wordline pulse that leaves 30 mV across the amplifier inputs at SAE_INT, and read with it.
-
-    The pulse width is bracketed by doubling, then narrowed by regula falsi
-    with the Illinois correction; the split is steep in the width at fast
-    corners (about 0.2 mV/ps at tt), so bisection alone would take longer.
-    The search runs on the read cycle alone, since the split depends on the
-    cell current and the loads and not on the write before it; the reported
-    read then repeats it after the write of the opposite value.
-    """
-    with NgspiceSession(slice_deck(head, cell_value=value), None, folder) as session:
-        width = search_width(session, head, value, code, start or FIRST_WIDTH)
-        split, decide = read(session, head, value, width, code, write_first=True)
-        return abs(split), decide, width
-
-
-def search_width(session, head, value, code, start):
-    """Wordline pulse width whose split at SAE_INT is within AIM_MV of 30 mV, on the read cycle alone."""
-    def error(width):
-        split, _ = read(session, head, value, width, code, write_first=False)
-        return abs(split) - TARGET_MV
-
-    # BRACKET
-    low, f_low = 0.0, -TARGET_MV
+    below, above = None, None          # (width, split) nearest to 30 mV on each side
+    sides = []
     width = start
-    for _ in range(WIDTHS):
-        f_width = error(width)
-        if abs(f_width) <= AIM_MV:
-            return width
-        if f_width > 0:
-            break
-        low, f_low = width, f_width
-        width *= 2
-    else:
-        return width
-    high, f_high = width, f_width
-
-    # REGULA FALSI, ILLINOIS
-    side = 0
-    for _ in range(WIDTHS):
-        width = high - f_high * (high - low) / (f_high - f_low)
-        f_width = error(width)
-        if abs(f_width) <= AIM_MV:
-            break
-        if f_width > 0:
-            high, f_high = width, f_width
-            if side == 1:
-                f_low /= 2
-            side = 1
+    for _ in range(2 * WIDTHS):
+        result = trial(width)
+        split = sign * result[0]
+        if abs(split - TARGET_MV) <= AIM_MV:
+            return width, result, slope
+        if split < TARGET_MV:
+            below = (width, split) if below is None or width > below[0] else below
         else:
-            low, f_low = width, f_width
-            if side == -1:
-                f_high /= 2
-            side = -1
-    return width
+            above = (width, split) if above is None or width < above[0] else above
+        sides.append(split < TARGET_MV)
+
+        if below is not None and above is not None:
+            (w_low, s_low), (w_high, s_high) = below, above
+            slope = (s_high - max(s_low, 0.0)) / (w_high - w_low)
+            if len(sides) >= 3 and sides[-1] == sides[-2] == sides[-3]:
+                width = (w_low + w_high) / 2
+            else:
+                width = w_low + (TARGET_MV - max(s_low, 0.0)) / slope
+        elif slope is not None and slope > 0 and split >= LIVE_MV:
+            width = max(width + (TARGET_MV - split) / slope, width / 2)
+        else:
+            width = 2 * width if split < TARGET_MV else width / 2
+    raise TrimError(f"no wordline pulse gave {TARGET_MV} +- {AIM_MV} mV within {2 * WIDTHS} trials")
 
 
 def main():
@@ -175,9 +225,9 @@ def main():
 
     # TRIM AT 25 C AND 0.6 V
     trim_head = header(temp=TRIM_TEMP, vdd=TRIM_VDD)
-    builder = lambda diffs, codes, attempt: comparison_commands(trim_head, diffs, codes, attempt)  # noqa: E731
-    with NgspiceSession(slice_deck(trim_head, cell_value=1), builder, work / "trim", attempts=2) as at_trim:
+    with CycleSession(slice_deck(trim_head, cell_value=1), TestModeCycles(trim_head), work / "trim") as at_trim:
         results = find_codes(at_trim, step_mv, RANGE_MV)
+        at_trim.confirm()
     write_table(work / "trim_table.csv", results)
     code = results[0].code
 
@@ -185,16 +235,12 @@ def main():
     head = header()
     errors = 0
     outside = []
-    width = None
+    width, slope = FIRST_WIDTH.get(os.environ["SIGNOFF_CORNER"], OTHER_WIDTH), None
     for value in (1, 0):
-        # The second value starts its search from the first one's pulse.
-        split, decide, width = calibrated_read(head, value, code, work / f"read{value}", width and width * 0.9)
-        if decide > 0.8:
-            result = 1
-        elif decide < 0.2:
-            result = 0
-        else:
-            result = None
+        # The second value starts its search from the first one's pulse and slope.
+        with ColumnSession(head, value, code, work / f"read{value}") as session:
+            width, (split, result), slope = search_width(session, width, slope, 1 if value else -1)
+        split = split if value else -split
         errors += result != value
         print(f"split_at_enable_mv = {split:.2f}")
         print(f"wordline_pulse_ns = {width * 1e9:.3f}")
@@ -209,8 +255,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (TrimError, RuntimeError, KeyError) as error:
-        print(f"column: error: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench(main, "column")

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Types out the whole-macro testbenches (checkerboard, access, energy)."""
+"""Types out the whole-macro testbenches (checkerboard, access, energy, wordline)."""
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
@@ -12,24 +12,28 @@ COLUMNS = 4
 # 60 ns at 0.66 V. All events scale with it.
 PERIOD = ".param tper={vdd < 0.575 ? 180n : (vdd < 0.63 ? 100n : 60n)}"
 T_HIGH = 80 / 180
-T_SAE = 20 / 180         # SAE after CLK rise; SAE_INT follows about 14 ns later at ss_cold
+T_SAE = 28 / 180         # SAE after CLK rise; the access deck places it at 26.2 ns for 30 mV at ss_cold
 T_SAE_END = 76 / 180     # SAE falls before CLK
 T_INPUT = T_HIGH + 50 / 180   # inputs move mid low phase
 T_SAMPLE = T_HIGH + 30 / 180  # Q is sampled with SAE_INT low and precharge running
 EDGE = "1n"
+START = 0.1                # first CLK rise, in periods
+MAX_STEP = "{tper/8}"
+ACCESS_STEP = "{tper/200}"
 
-# Steps of 1 to 2 ns in the quiet part of a cycle ended in 'Timestep too
-# small' at every corner tried, with either solver; 0.5 ns ran clean. reltol
-# 1e-3 with abstol 10 pA and vntol 10 uV took 1.5 times fewer iterations than
-# reltol 1e-4.
+# reltol 1e-3 with abstol 10 pA and vntol 10 uV took 1.5 times fewer
+# iterations than reltol 1e-4. trtol stays at its default of 7: at 20 a cell
+# written at sf_cold crossed its trip point in 2 ns steps and the run stopped
+# on a NaN (see the note on 'Timestep too small'). The operating point starts
+# from source stepping, because the first Newton step from 0 V lands where the
+# kit's PSP model returns NaN and the gmin stepping that ngspice falls back on
+# took four times longer.
 HEADER = """.include design/design.spice
 .include cells/sa_core.spice
 .include macro/array.spice
 .include macro/bhatrimsense.spice
-.option method=gear reltol=1e-3 abstol=1e-11 vntol=1e-5
+.option method=gear reltol=1e-3 abstol=1e-11 vntol=1e-5 noopiter gminsteps=0
 """
-MAX_STEP = "{tmax}"
-STEP_LIMIT = ".param tmax=0.5n"
 
 INSTANCE = """* MACRO
 xdut vdd 0 vpre clk ce we a5 a4 a3 a2 a1 a0 d3 d2 d1 d0 sae q3 q2 q1 q0 tm tp0 tp1 tp2 tp3 tn0 tn1 tn2 tn3
@@ -91,11 +95,12 @@ def pins(cycles, start):
     sae = [(0, 0)]
     for k, cycle in enumerate(cycles):
         rise = start + k
-        clock += [(at(rise), 0), (at(rise, EDGE), "{vdd}"), (at(rise + T_HIGH), "{vdd}"), (at(rise + T_HIGH, EDGE), 0)]
+        high = rise + cycle.get("clk_high", T_HIGH)
+        clock += [(at(rise), 0), (at(rise, EDGE), "{vdd}"), (at(high), "{vdd}"), (at(high, EDGE), 0)]
         if cycle.get("sae"):
             fire = rise + cycle.get("sae_at", T_SAE)
-            sae += [(at(fire), 0), (at(fire, EDGE), "{vdd}"), (at(rise + T_SAE_END), "{vdd}"),
-                    (at(rise + T_SAE_END, EDGE), 0)]
+            end = rise + cycle.get("sae_end", T_SAE_END)
+            sae += [(at(fire), 0), (at(fire, EDGE), "{vdd}"), (at(end), "{vdd}"), (at(end, EDGE), 0)]
     lines.append(f"vclk clk_raw 0 {pwl([(t, level(v)) for t, v in clock])}")
     lines.append("xbuf_clk clk clk_raw vddb 0 sg13g2_buf_4")
     lines.append(f"vsae sae_raw 0 {pwl([(t, level(v)) for t, v in sae])}")
@@ -119,51 +124,109 @@ def address_bits(word):
     return {f"a{i}": (word >> i) & 1 for i in range(6)}
 
 
-def checkerboard_pattern(word):
-    """Physical checkerboard: cell (row, column) holds (row + column) mod 2 (bit b owns columns 4b..4b+3)."""
-    row, column = word >> 2, word & 3
-    return (row + column) % 2
+def power_up(held):
+    """.ic lines that start every cell in a stable state and every output latch at Q = 0.
+
+    held(row, column) is the level of the cell's q node, a number or an
+    expression in braces.
+    """
+    lines = ["* POWER-UP STATE",
+             "* The operating point would otherwise leave every cell and output latch at",
+             "* its metastable point (see the note on 'Timestep too small').",]
+    for row in range(ROWS):
+        nodes = []
+        for column in range(ROWS):
+            q = held(row, column)
+            qb = "{vdd}" if q == "0" else ("0" if q == "{vdd}" else "{vdd-" + q.strip("{}") + "}")
+            cell = f"xdut.xarray.xcell_{row}_{column}"
+            nodes.append(f"v({cell}.q)={q} v({cell}.qb)={qb}")
+        lines.append(".ic " + " ".join(nodes))
+    lines.append(".ic " + " ".join(f"v(xdut.xlatch{b}.q_b)={{vdd}} v(xdut.xlatch{b}.q_i)=0" for b in range(4)))
+    return "\n".join(lines) + "\n"
 
 
 def checkerboard():
-    start = 0.1
-    words = range(ROWS * COLUMNS)
-    cycles = []
-    for word in words:
-        value = checkerboard_pattern(word)
-        data = f"{{vdd*abs({value}-inverse)}}"
-        cycle = {"ce": 1, "we": 1, **address_bits(word)}
-        cycle.update({f"d{b}": data for b in range(4)})
-        cycles.append(cycle)
-    for word in words:
-        cycle = {"ce": 1, "we": 0, "sae": True, **address_bits(word)}
-        cycle.update({f"d{b}": 0 for b in range(4)})
-        cycles.append(cycle)
-    stop = start + len(cycles)
+    """Physical checkerboard: cell (row, column) holds (row + column) mod 2, bit b owning columns 4b..4b+3."""
+    words = ROWS * COLUMNS
+    address = []
+    for bit in range(6):
+        # A0..A5 count the word, so bit k is a pulse of 2^k cycles, period 2^(k+1)
+        cycles = 2 ** bit
+        delay = "tmove" if cycles == 1 else f"tmove+{cycles - 1}*tper"
+        address += [f"va{bit} a{bit}_raw 0 pulse(0 {{vdd}} {{{delay}}} {EDGE} {EDGE} "
+                    f"{{{cycles}*tper-{EDGE}}} {{{2 * cycles}*tper}})",
+                    f"xbuf_a{bit} a{bit} a{bit}_raw vddb 0 sg13g2_buf_1"]
+    # Data of words 0..7 is 0 1 0 1 1 0 1 0 (A0 xor A2) and repeats every eight words.
+    low, high = "{vdd*inverse}", "{vdd*(1-inverse)}"
+    data = [(0, low), (EDGE, high), ("{tper}", high), (f"{{tper+{EDGE}}}", low), ("{2*tper}", low),
+            (f"{{2*tper+{EDGE}}}", high), ("{4*tper}", high), (f"{{4*tper+{EDGE}}}", low), ("{5*tper}", low),
+            (f"{{5*tper+{EDGE}}}", high), ("{6*tper}", high), (f"{{6*tper+{EDGE}}}", low), ("{8*tper}", low)]
+
+    def held(row, column):
+        # every write flips its cells
+        return "{vdd*abs(%d-inverse)}" % (1 - (row + column) % 2)
 
     lines = ["bhatrimsense checkerboard: every word written, then every word read back",
-             ".param inverse=0", PERIOD, STEP_LIMIT, HEADER, INSTANCE, STATIC, LOADS, pins(cycles, start),
-             "* EXPECTED DATA", "vinverse inverse_node 0 {inverse}",
-             "vperiod period_node 0 {tper}", "",
-             f".tran 1n {at(stop)} 0 {MAX_STEP}", ".save v(q0) v(q1) v(q2) v(q3) v(vdd) v(inverse_node) v(period_node)",
+             ".param inverse=0", PERIOD,
+             f".param tstart={{{START}*tper}}                $ first CLK rise",
+             f".param thigh={{{T_HIGH:.6g}*tper}}",
+             f".param tmove={{tstart+{T_INPUT:.6g}*tper}}     $ inputs move mid low phase, here into word 1",
+             f".param tsae={{{T_SAE:.6g}*tper}}            $ SAE after CLK rise",
+             HEADER, INSTANCE, STATIC, LOADS,
+             "* DIGITAL PINS",
+             "* Each pin is a source into a kit buffer on the bench supply. Words 0 to 63",
+             "* are written, then the address wraps and words 0 to 63 are read. SAE falls",
+             "* with the inputs in the low phase, since CLK ends SAE_INT anyway and the",
+             "* amplifier reset then shares the time points of the precharge.",
+             f"vclk clk_raw 0 pulse(0 {{vdd}} {{tstart}} {EDGE} {EDGE} {{thigh-{EDGE}}} {{tper}})",
+             "xbuf_clk clk clk_raw vddb 0 sg13g2_buf_4",
+             f"vsae sae_raw 0 pulse(0 {{vdd}} {{tstart+{words}*tper+tsae}} {EDGE} {EDGE} {{tmove-tstart-tsae-{EDGE}}} {{tper}})",
+             "xbuf_sae sae sae_raw vddb 0 sg13g2_buf_1",
+             "vce ce_raw 0 {vdd}",
+             "xbuf_ce ce ce_raw vddb 0 sg13g2_buf_1",
+             f"vwe we_raw 0 pwl(0 {{vdd}} {{tmove+{words - 1}*tper}} {{vdd}} {{tmove+{words - 1}*tper+{EDGE}}} 0)",
+             "xbuf_we we we_raw vddb 0 sg13g2_buf_1",
+             *address,
+             f"vd d_raw 0 {pwl(data)} td={{tmove}} r=0",
+             *[f"xbuf_d{b} d{b} d_raw vddb 0 sg13g2_buf_1" for b in range(4)],
+             *[f"rtp{n} test_raw tp{n} 10k\nrtn{n} test_raw tn{n} 10k" for n in range(4)],
+             *[f"rtrim{n}_{bit} trim_raw trim{n}_{bit} 10k" for n in range(4) for bit in (4, 3, 2, 1, 0)],
+             "", power_up(held),
+             "* RUN CONSTANTS",
+             "vinverse inverse_node 0 {inverse}",
+             "vperiod period_node 0 {tper}",
+             "vstart start_node 0 {tstart}", "",
+             f".tran 1n {{tstart+{2 * words}*tper}} 0 {MAX_STEP}",
+             ".save v(q0) v(q1) v(q2) v(q3) v(vdd) v(inverse_node) v(period_node) v(start_node) v(xdut.sae_int)",
+             ".save " + " ".join(f"v(xdut.sap{b}) v(xdut.san{b})" for b in range(4)),
              ".control", "run",
-             "let supply = v(vdd)[0]", "let flip = v(inverse_node)[0]", "let period = v(period_node)[0]",
-             "let errors = 0", "let margin = 1"]
-    reads = len(words)
-    for k, word in enumerate(words):
-        sample = start + reads + k + T_SAMPLE
-        value = checkerboard_pattern(word)
-        lines.append(f"let sample_time = {sample:.6g}*period")
-        for b in range(4):
-            name = f"s{word}_{b}"
-            lines += [f"meas tran {name} find v(q{b}) at=$&sample_time",
-                      f"let level = {name}/supply",
-                      f"let errors = errors + abs((level gt 0.5) - abs({value} - flip))",
-                      "let distance = abs(level - 0.5)",
-                      "if distance lt margin", "let margin = distance", "end"]
-    lines += ["let margin_mv = 1000*margin*supply",
+             "let supply = v(vdd)[0]", "let half = supply/2", "let flip = v(inverse_node)[0]",
+             "let period = v(period_node)[0]", "let first = v(start_node)[0]",
+             "let errors = 0", "let margin = 1", "let split_min = 1", "",
+             "* READS",
+             "let word = 0",
+             f"repeat {words}",
+             f"let begin = first + ({words} + word)*period",
+             "meas tran enable when v(xdut.sae_int)=$&half rise=1 td=$&begin",
+             "let split = 1"]
+    for b in range(4):
+        lines += [f"meas tran in_p find v(xdut.sap{b}) at=$&enable",
+                  f"meas tran in_n find v(xdut.san{b}) at=$&enable",
+                  "if abs(in_p - in_n) lt split", "let split = abs(in_p - in_n)", "end"]
+    lines += ["let split_mv = 1000*split",
+              'echo "read_split_mv = $&split_mv"',
+              "if split lt split_min", "let split_min = split", "end",
+              f"let sample_time = first + ({words} + word + {T_SAMPLE:.6g})*period",
+              "let expected = abs((floor(word/4) + word) % 2 - flip)"]
+    for b in range(4):
+        lines += [f"meas tran level find v(q{b}) at=$&sample_time",
+                  "let errors = errors + abs((level/supply gt 0.5) - expected)",
+                  "if abs(level/supply - 0.5) lt margin", "let margin = abs(level/supply - 0.5)", "end"]
+    lines += ["let word = word + 1", "end", "",
+              "let margin_mv = 1000*margin*supply", "let split_min_mv = 1000*split_min",
               'echo "bit_errors = $&errors"',
               'echo "q_margin_mv = $&margin_mv"',
+              'echo "split_min_mv = $&split_min_mv"',
               ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -196,7 +259,7 @@ def access():
     point, which is the earliest sense enable the specification allows, and
     measures from it.
     """
-    start = 0.1
+    start = START
     cycles = [word_cycle(0, 0b0000, True), word_cycle(5, 0b1111, True),
               word_cycle(0, 0, False), word_cycle(5, 0, False), word_cycle(0, 0, False)]
     for cycle in cycles[2:]:
@@ -204,9 +267,10 @@ def access():
     stop = start + len(cycles)
     reads = (2, 3, 4)
     lines = ["bhatrimsense access time: wordline rise to latched Q, two reads of changing data",
-             PERIOD, STEP_LIMIT, HEADER, INSTANCE, STATIC, LOADS, pins(cycles, start),
-             "vperiod period_node 0 {tper}", "vtmax tmax_node 0 {tmax}", "",
-             f".tran 1n {at(stop)} 0 {MAX_STEP}",
+             PERIOD, HEADER, INSTANCE, STATIC, LOADS, pins(cycles, start), power_up(lambda row, column: "0"),
+             "vperiod period_node 0 {tper}", "",
+             # the placement run ends once the read of cycle 3 has fired
+             f".tran 1n {at(start + 3 + 60 / 180)} 0 {ACCESS_STEP}",
              ".control", "run",
              "let period = v(period_node)[0]", "let supply = v(vdd)[0]", "let half = supply/2",
 
@@ -226,13 +290,17 @@ def access():
     # is kept in variables.
     lines += ["alter @vsae[pwl] = [ " + " ".join(points) + " ]",
               "let offset_ns = 1e9*offset", 'echo "sae_after_clk_ns = $&offset_ns"',
-              "let step_limit = v(tmax_node)[0]",
+              "let step_limit = period/200",
               "set period_kept = $&period", "set supply_kept = $&supply",
               f"let stop = {stop:.6g}*period",
               "tran 1n $&stop 0 $&step_limit",
               "let period = $period_kept", "let supply = $supply_kept", "let half = supply/2"]
     for cycle, row, edge in ((3, 1, "rise"), (4, 0, "fall")):
         lines += read_measures(cycle, start, f"c{cycle}")
+        lines += [f"meas tran open trig v(xdut.sae_int) val=$&half rise=1 td=$&begin "
+                  f"targ v(xdut.wl{row}) val=$&half fall=1 td=$&begin",
+                  "let open_ns = 1e9*open",
+                  'echo "wordline_open_after_enable_ns = $&open_ns"']
         for b in range(4):
             lines += [f"meas tran access{b} trig v(xdut.wl{row}) val=$&half rise=1 td=$&begin "
                       f"targ v(q{b}) val=$&half {edge}=1 td=$&begin",
@@ -244,18 +312,18 @@ def access():
 
 def energy():
     """A read after a read of the same word, from one CLK rise to the next, at tt."""
-    start = 0.1
+    start = START
     cycles = [word_cycle(5, 0b1010, True), word_cycle(5, 0, False), word_cycle(5, 0, False),
               word_cycle(5, 0, False)]
-    # SAE 3.5 ns after CLK at tt, so SAE_INT arrives about 1 ns after the
-    # wordline, as an access at this corner would place it.
+    # SAE 4.5 ns after CLK at tt, so SAE_INT arrives soon after 30 mV stand on
+    # the amplifier inputs, as an access at this corner would place it.
     for cycle in cycles[1:]:
-        cycle["sae_at"] = 0.035
-    stop = start + len(cycles)
+        cycle["sae_at"] = 0.045
+    stop = start + 3.05   # just past the CLK rise that ends the measured read
     lines = ["bhatrimsense read energy: a read after a read, every supply of the macro",
-             PERIOD, STEP_LIMIT, HEADER, INSTANCE, STATIC, LOADS, pins(cycles, start),
+             PERIOD, HEADER, INSTANCE, STATIC, LOADS, pins(cycles, start), power_up(lambda row, column: "0"),
              "vperiod period_node 0 {tper}", "",
-             f".tran 1n {at(stop)} 0 {MAX_STEP}",
+             f".tran 1n {at(stop)} 0 {ACCESS_STEP}",
              ".control", "run",
              "let period = v(period_node)[0]", "let half = v(vdd)[0]/2",
              "let power_vdd = -v(vdd)*i(vdd)", "let power_vpre = -v(vpre_raw)*i(vpre_src)",
@@ -271,7 +339,42 @@ def energy():
     return "\n".join(lines)
 
 
+def wordline():
+    """A read whose SAE falls well before CLK: the wordline must open exactly once.
+
+    The read's CLK-high phase is stretched to 140/180 of the period, so SAE
+    falls about 70 ns before CLK at 0.55 V, long after the wordline has closed.
+    """
+    start = START
+    word = 5
+    wordline = f"v(xdut.wl{word >> 2})"
+    cycles = [word_cycle(word, 0b1010, True), word_cycle(word, 0, False)]
+    cycles[1].update(clk_high=140 / 180, sae_end=50 / 180)
+    stop = start + 1 + 150 / 180
+    rise, fall = f"{start + 1:.6g}*period", f"{start + 1 + 140 / 180:.6g}*period"   # the read's CLK edges
+    lines = ["bhatrimsense wordline pulses: SAE falling well before CLK in a read",
+             PERIOD, HEADER, INSTANCE, STATIC, LOADS, pins(cycles, start), power_up(lambda row, column: "0"),
+             "vperiod period_node 0 {tper}", "",
+             f".tran 1n {at(stop)} 0 {ACCESS_STEP}",
+             f".save {wordline} v(vdd) v(period_node)",
+             ".control", "run",
+             "let period = v(period_node)[0]", "let half = v(vdd)[0]/2",
+             f"let rise = {rise}", f"let high_phase = (time gt rise) * (time lt {fall})",
+             f"let open = ({wordline} gt half) * high_phase",
+             "let points = length(open)",
+             "let pulses = mean((open[1,points-1] - open[0,points-2]) gt 0.5)*(points-1)",
+             'echo "wordline_pulses = $&pulses"',
+             "* peak from 5/180 of a period after the wordline first closed until CLK falls",
+             f"meas tran closed when {wordline}=$&half fall=1 td=$&rise",
+             "let after_close = (time gt closed + period*5/180) * high_phase",
+             f"let peak_mv = 1000*vecmax({wordline}*after_close)",
+             'echo "wordline_peak_after_close_mv = $&peak_mv"',
+             ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
 if __name__ == "__main__":
     (HERE / "checkerboard.sp").write_text(checkerboard())
     (HERE / "access.sp").write_text(access())
     (HERE / "energy.sp").write_text(energy())
+    (HERE / "wordline.sp").write_text(wordline())

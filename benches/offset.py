@@ -6,45 +6,88 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from read_slice import comparison_commands, design_parameter, header, slice_deck  # noqa: E402
-from trim import AMPLIFIERS, NgspiceSession, TrimError, bisect, find_codes, write_table  # noqa: E402
+from read_slice import TestModeCycles, design_parameter, header, print_cost, run_bench, slice_deck  # noqa: E402
+from trim import AMPLIFIERS, CycleSession, OutOfRange, bisect, find_codes, write_table  # noqa: E402
 
 TRIM_TEMP = 25
 TRIM_VDD = 0.6
 RANGE_MV = 40.0
 CORNER_STEPS = 7
 
+# The flip points at the corner are first sought within NEAR_MV of those at
+# the trim point, which holds for untrimmed drift and for a trim step within
+# about 30% of its trim-point value, and over the whole range otherwise.
+NEAR_MV = 6.0
+NEAR_STEPS = 4
+K_MIN_CODE = 3
+
 
 def session(head, folder):
-    return NgspiceSession(slice_deck(head), lambda diffs, codes, attempt: comparison_commands(head, diffs, codes, attempt),
-                          folder, attempts=2)
+    return CycleSession(slice_deck(head), TestModeCycles(head), folder)
+
+
+# HISTORY RUN
+# With OFFSET_HISTORY set, the bench measures the untrimmed offset at the
+# corner twice, each comparison preceded by one firing at +HISTORY_MV and
+# then at -HISTORY_MV, so Q holds 1 or 0 before every decision, and prints
+# the shift between the two. make history runs it outside CI.
+HISTORY_MV = 20.0
+HISTORY_STEPS = 10        # 0.08 mV over the whole range
+
+
+def preceded(compare, level_mv):
+    def compare_after(diffs_mv, codes):
+        compare([level_mv] * AMPLIFIERS, codes)
+        return compare(diffs_mv, codes)
+    return compare_after
+
+
+def history(work):
+    with session(header(), work / "history") as at_corner:
+        after_one = bisect(preceded(at_corner, HISTORY_MV), [0] * AMPLIFIERS, -RANGE_MV, RANGE_MV, HISTORY_STEPS)
+        after_zero = bisect(preceded(at_corner, -HISTORY_MV), [0] * AMPLIFIERS, -RANGE_MV, RANGE_MV, HISTORY_STEPS)
+        at_corner.confirm()
+    for n in range(AMPLIFIERS):
+        print(f"offset_after_one_mv = {after_one[n]:.3f}")
+        print(f"offset_after_zero_mv = {after_zero[n]:.3f}")
+        print(f"history_shift_mv = {after_one[n] - after_zero[n]:.3f}")
+
+
+def bisect_near(compare, codes, centres):
+    try:
+        return bisect(compare, codes, [c - NEAR_MV for c in centres], [c + NEAR_MV for c in centres], NEAR_STEPS)
+    except OutOfRange:
+        return bisect(compare, codes, -RANGE_MV, RANGE_MV, CORNER_STEPS)
 
 
 def main():
     work = Path(os.environ["SIGNOFF_DIR"])
+    if os.environ.get("OFFSET_HISTORY"):
+        history(work)
+        return
     step_mv = design_parameter("sa_trim_step") * 1000
 
     # TRIM AT 25 C AND 0.6 V
     trim_head = header(temp=TRIM_TEMP, vdd=TRIM_VDD)
     with session(trim_head, work / "trim") as at_trim:
         results = find_codes(at_trim, step_mv, RANGE_MV)
+        at_trim.confirm()
     write_table(work / "trim_table.csv", results)
     codes = [result.code for result in results]
 
     # RESIDUALS AT THE CORNER
     corner_is_trim_point = (os.environ["SIGNOFF_PROCESS"] == "tt" and float(os.environ["SIGNOFF_TEMP"]) == TRIM_TEMP
                             and abs(float(os.environ["SIGNOFF_VDD"]) - TRIM_VDD) < 1e-9)
+    sessions = [at_trim]
     if corner_is_trim_point:
         untrimmed = [result.untrimmed_mv for result in results]
         residual = [result.residual_mv for result in results]
-        extra = 0
-        extra_retries = 0
     else:
         with session(header(), work / "corner") as at_corner:
-            untrimmed = bisect(at_corner, [0] * AMPLIFIERS, -RANGE_MV, RANGE_MV, CORNER_STEPS)
-            residual = bisect(at_corner, codes, -RANGE_MV / 2, RANGE_MV / 2, CORNER_STEPS)
-        extra = at_corner.comparisons
-        extra_retries = at_corner.retries
+            untrimmed = bisect_near(at_corner, [0] * AMPLIFIERS, [result.untrimmed_mv for result in results])
+            residual = bisect_near(at_corner, codes, [result.residual_mv for result in results])
+            at_corner.confirm()
+        sessions.append(at_corner)
 
     # REPORT
     print(f"untrimmed_mv = {untrimmed[0]:.3f}")
@@ -52,16 +95,15 @@ def main():
         print(f"trim_code = {codes[n]}")
         print(f"trimmed_abs_mv = {abs(residual[n]):.3f}")
         if codes[n]:
-            print(f"trim_step_mv = {(untrimmed[n] - residual[n]) / codes[n]:.3f}")
-    print(f"comparisons = {at_trim.comparisons + extra}")
-    print(f"retried_comparisons = {at_trim.retries + extra_retries}")
-    times = os.times()
-    print(f"cpu_s = {times.children_user + times.children_system + times.user:.1f}")
+            step = (untrimmed[n] - residual[n]) / codes[n]
+            print(f"trim_step_mv = {step:.3f}")
+            # k: the shift this code gives here over the shift it gave at the
+            # trim point. Below code 3 the shift is too few search steps wide.
+            shift_at_trim = results[n].untrimmed_mv - results[n].residual_mv
+            if not corner_is_trim_point and abs(codes[n]) >= K_MIN_CODE and shift_at_trim:
+                print(f"step_ratio = {(untrimmed[n] - residual[n]) / shift_at_trim:.3f}")
+    print_cost(*sessions)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (TrimError, RuntimeError, KeyError) as error:
-        print(f"offset: error: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench(main, "offset")

@@ -1,9 +1,10 @@
 """Read slice of bhatrimsense for the trim, offset and column benches."""
 import os
 import re
+import sys
 from pathlib import Path
 
-from trim import code_bits
+from trim import TrimError, code_bits
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "design" / "design.spice"
@@ -16,21 +17,28 @@ COMMON_LOAD = "{25f*wire}"   # mux junctions, wire and the selected bitline, see
 BITLINE_LOAD = "{4f+8f*wire}"  # 16 access junctions (4 fF) and 40 um of Metal2 (8 fF at wire = 1)
 
 # Comparison timing
-# SAE stays high 30 ns (65 ns at 0 C, where SAE_INT is 16 ns late and a few
-# mV take up to 40 ns to resolve), and Q is read after SAE falls, once
-# SAE_INT is low again, the amplifier has reset and the output latch has
-# settled. Within 1 mV of the flip point the amplifier takes up to 100 ns at
-# ss_cold, so an undecided comparison is fired again with SAE high 300 ns.
-T_SAE_RISE = 1e-9
-T_SAE_HIGH = (30e-9, 300e-9)
-T_SAE_HIGH_COLD = 65e-9
-T_READ_AFTER_SAE = (15e-9, 29e-9)
+# Each comparison is one cycle of a running transient. The test pins move
+# while the amplifiers are in reset, SAE rises once the inputs have settled,
+# the outputs are read just before SAE falls, and the transient pauses 3 ns
+# after the fall until the next comparison. Q is read just before the next
+# firing, since at 0 C the output latch takes up to 80 ns to follow. The test
+# gates conduct with VSG = VPRE only, so at 0 C the inputs settle with a time
+# constant near 10 ns and get 80 ns. SAE stays high 40 ns (65 ns at 0 C,
+# where SAE_INT is 16 ns late and a few mV take up to 40 ns to resolve).
+# Within about 0.1 mV of its flip point an amplifier can take far longer, so
+# an undecided one is fired again with SAE high longer, the last time at
+# reltol 1e-4.
+T_SETTLE = (20e-9, 80e-9)       # warm, cold
+T_SAE_HIGH = ((40e-9, 65e-9), (120e-9, 150e-9), (400e-9, 400e-9))   # by attempt
+T_EDGE = 1e-9
+T_LOOK = 0.5e-9                 # outputs before SAE falls, Q before SAE rises
+T_PAUSE = 3e-9                  # after SAE falls
 T_MAX_STEP = 2e-9
+T_STOP = 1e-3                   # far beyond any session; the transient is paused, never finished
 
-# The first attempt runs at reltol 1e-3, which measured within 0.3 mV of 1e-4
-# on the same die at tt for half the CPU time. The second attempt, after an
-# undecided amplifier or a 'Timestep too small', runs at 1e-4.
-RELTOL = (1e-3, 1e-4)
+# Steps of 5 ns moved the flip point of a die at 0 C by over 1 mV, so the
+# step stays at 2 ns. reltol 1e-3 measured within 0.3 mV of 1e-4 at tt.
+RELTOL = (1e-3, 1e-3, 1e-4)
 
 
 def design_parameter(name):
@@ -101,16 +109,15 @@ def slice_deck(head, column=0, cell_value=None):
                   edge("wl14", "wl14", [(0, 0)]), edge("wl15", "wl15", [(0, 0)]), static("wl_off", "wl_off", 0)]
     for n in range(4):
         for bit in (4, 3, 2, 1, 0):
-            lines.append(static(f"trim{n}_{bit}", f"trim{n}_{bit}", 0))
+            lines += [f"vtrim{n}_{bit} trim{n}_{bit}_src 0 pwl(0 0)", f"rtrim{n}_{bit} trim{n}_{bit}_src trim{n}_{bit} {R_STATIC}"]
 
     # SENSE ENABLE
-    lines += [f"vsae sae_raw 0 pulse(0 {{vdd}} {T_SAE_RISE:.4g} 1n 1n {T_SAE_HIGH[0]:.4g} 1u)",
-              "xbuf_sae sae sae_raw vdd 0 sg13g2_buf_1"]
+    lines += ["vsae sae_raw 0 pwl(0 0)", "xbuf_sae sae sae_raw vdd 0 sg13g2_buf_1"]
 
     # FORCED DIFFERENTIAL
     for n in range(4):
-        lines += [f"vtp{n} tp{n}_src 0 {vpre:.7f}", f"rtp{n} tp{n}_src tp{n} {R_ANALOG}",
-                  f"vtn{n} tn{n}_src 0 {vpre:.7f}", f"rtn{n} tn{n}_src tn{n} {R_ANALOG}"]
+        lines += [f"vtp{n} tp{n}_src 0 pwl(0 {vpre:.7f})", f"rtp{n} tp{n}_src tp{n} {R_ANALOG}",
+                  f"vtn{n} tn{n}_src 0 pwl(0 {vpre:.7f})", f"rtn{n} tn{n}_src tn{n} {R_ANALOG}"]
 
     # CONTROL
     lines.append("xcontrol clk ce we tm sae a1 a0 pre_n wlen wden sae_int sel0 sel1 sel2 sel3 "
@@ -159,31 +166,106 @@ def slice_deck(head, column=0, cell_value=None):
     # Every comparison starts from Q = 0 rather than from whichever state of
     # the latch the operating point finds, which can be its metastable one.
     lines.append(".nodeset " + " ".join(f"v(xlatch{n}.q_b)={vdd} v(xlatch{n}.q_i)=0" for n in range(4)))
-    lines += ["", ".save " + " ".join(f"v(q{n})" for n in range(4)) + " v(sae_int) v(sap0) v(san0)", ".end", ""]
+    saved = " ".join(f"v(q{n}) v(outp{n}) v(outn{n})" for n in range(4))
+    lines += ["", f".save {saved} v(sae_int) v(sap0) v(san0)", ".end", ""]
     return "\n".join(lines)
 
 
-def comparison_commands(head, diffs_mv, codes, attempt=0):
-    """ngspice commands for one comparison: set TPn, TNn and the trim pins, fire once, report Q."""
-    vdd = header_vdd(head)
-    vpre = vdd - design_parameter("dvpre")
-    cold = header_temp(head) < 10
-    high = T_SAE_HIGH_COLD if cold and attempt == 0 else T_SAE_HIGH[attempt]
-    read = T_SAE_RISE + high + T_READ_AFTER_SAE[cold or attempt > 0]
-    commands = [f"option reltol={RELTOL[attempt]}",
-                f"alter @vsae[pulse] = [ 0 {vdd} {T_SAE_RISE:.4g} 1n 1n {high:.4g} 1u ]"]
-    for n, (diff, code) in enumerate(zip(diffs_mv, codes)):
-        half = diff / 2000.0
-        commands += [f"alter vtp{n} dc = {vpre + half:.7f}", f"alter vtn{n} dc = {vpre - half:.7f}"]
-        sign, magnitude = code_bits(code)
-        for bit, value in zip((4, 3, 2, 1, 0), [sign] + magnitude):
-            commands.append(f"alter vtrim{n}_{bit} dc = {vdd if value else 0}")
+def probe(name, node, when, vdd):
+    """Commands that print NAME = v(NODE) at WHEN, as a fraction of VDD."""
+    return [f"meas tran {name}_at find v({node}) at={when:.9g}", f"let {name}_level = {name}_at/{vdd}",
+            f'echo "{name} = $&{name}_level"']
 
-    # Q is read after SAE has fallen, so a latch that loses its data at the
-    # amplifier reset reads as a wrong or undecided comparison.
-    commands.append(f"tran 1n {read + 0.5e-9:.4g} 0 {T_MAX_STEP:.4g}")
-    for n in range(4):
-        commands += [f"meas tran q{n}_end find v(q{n}) at={read:.4g}",
-                     f"let decide{n}_value = q{n}_end/{vdd}",
-                     f"echo \"decide{n} = $&decide{n}_value\""]
-    return commands
+
+def print_cost(*sessions):
+    """The comparisons of the bench's sessions and the CPU time of the bench and its ngspice runs."""
+    print(f"comparisons = {sum(session.comparisons for session in sessions)}")
+    print(f"retried_comparisons = {sum(session.retries for session in sessions)}")
+    times = os.times()
+    print(f"cpu_s = {times.children_user + times.children_system + times.user:.1f}")
+
+
+def run_bench(main, name):
+    """Run a bench's main and turn its errors into a message and a non-zero exit."""
+    try:
+        main()
+    except (TrimError, RuntimeError, KeyError) as error:
+        print(f"{name}: error: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+class Waveforms:
+    """The PWL sources of a paused transient, rewritten at every pause.
+
+    ngspice keeps the time of each PWL source's next point and, once a list
+    has run out, looks at it again only at the end of the run, so points
+    altered in later would be stepped over. At every pause each source gets
+    the points of the coming cycle and one more just after the next pause,
+    where ngspice reads its list again, rewritten by then.
+    """
+
+    AFTER = 0.5e-9
+
+    def __init__(self, levels):
+        self.levels = dict(levels)
+
+    def commands(self, events, end, running):
+        commands = []
+        for source, level in self.levels.items():
+            points = list(events.get(source, []))
+            if points:
+                self.levels[source] = points[-1][1]
+            points.append((end + self.AFTER, self.levels[source]))
+            commands.append(f"alter @{source}[pwl] = [ " + " ".join(f"{t:.12g} {v:.7g}" for t, v in points) + " ]")
+        return commands + ["delete all", f"stop when time > {end:.12g}",
+                           "resume" if running else f"tran 1n {T_STOP:.4g} 0 {T_MAX_STEP:.4g}"]
+
+
+class TestModeCycles:
+    """Commands of one comparison after another in one transient of the slice deck."""
+
+    def __init__(self, head):
+        self.vdd = header_vdd(head)
+        self.vpre = self.vdd - design_parameter("dvpre")
+        self.cold = header_temp(head) < 10
+        self.restart()
+
+    def restart(self):
+        self.time = 0.0           # where the transient pauses
+        self.running = False
+        levels = {f"vt{side}{n}": self.vpre for n in range(4) for side in "pn"}
+        levels.update({f"vtrim{n}_{bit}": 0 for n in range(4) for bit in range(5)})
+        self.waves = Waveforms({"vsae": 0, **levels})
+
+    def commands(self, diffs_mv, codes, attempt):
+        """One firing with the given differentials and codes; with diffs_mv None, only the wait and Q."""
+        rise = self.time + T_EDGE + T_SETTLE[self.cold]
+        fire = diffs_mv is not None
+        fall = rise + T_EDGE + T_SAE_HIGH[attempt][self.cold]
+        end = fall + T_EDGE + T_PAUSE if fire else rise
+        events = {}
+        if fire:
+            events["vsae"] = [(rise, 0), (rise + T_EDGE, self.vdd), (fall, self.vdd), (fall + T_EDGE, 0)]
+            start = self.time + T_EDGE
+            for n, (diff, code) in enumerate(zip(diffs_mv, codes)):
+                half = diff / 2000.0
+                sign, magnitude = code_bits(code)
+                targets = {f"vtp{n}": self.vpre + half, f"vtn{n}": self.vpre - half}
+                targets.update({f"vtrim{n}_{bit}": self.vdd if value else 0
+                                for bit, value in zip((4, 3, 2, 1, 0), [sign] + magnitude)})
+                for source, level in targets.items():
+                    if level != self.waves.levels[source]:
+                        events[source] = [(start, self.waves.levels[source]), (start + T_EDGE, level)]
+        commands = [f"option reltol={RELTOL[attempt]}"] + self.waves.commands(events, end, self.running)
+
+        probes = []
+        if self.running:
+            probes += [("held", "q", rise - T_LOOK)]
+        if fire:
+            probes += [("outp", "outp", fall - T_LOOK), ("outn", "outn", fall - T_LOOK)]
+        for name, node, when in probes:
+            for n in range(4):
+                commands += probe(f"{name}{n}", f"{node}{n}", when, self.vdd)
+        self.running = True
+        self.time = end
+        return commands

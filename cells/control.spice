@@ -73,25 +73,29 @@ xpre_n pre_n pre_b vss vss sg13_lv_nmos w=4u l=0.13u                $ fall eats 
 * amplifier is enabled rather than three.
 xwlg_pp wlen_n pre_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u            $ never the first to end WLEN
 xwlg_pr wlen_n rw_access vdd vdd sg13_lv_pmos w=2u l=0.13u          $ ends WLEN at CLK fall
-xwlg_ps wlen_n sae_n vdd vdd sg13_lv_pmos w=2u l=0.13u              $ ends WLEN on sense enable
-xwlg_pl wlen_n sae_late vdd vdd sg13_lv_pmos w=0.3u l=0.13u         $ only keeps the gate static
+xwlg_ps wlen_n sae_n vdd vdd sg13_lv_pmos w=4u l=0.13u              $ ends WLEN on sense enable
+xwlg_pl wlen_n unsensed vdd vdd sg13_lv_pmos w=0.3u l=0.13u         $ only keeps the gate static
 xwlg_np wlen_n pre_n wlg_high vss sg13_lv_nmos w=2.6u l=0.13u       $ stack of four, PRE_N last
 xwlg_nr wlg_high rw_access wlg_mid vss sg13_lv_nmos w=2.6u l=0.13u  $ stack of four
 xwlg_ns wlg_mid sae_n wlg_low vss sg13_lv_nmos w=2.6u l=0.13u       $ stack of four
-xwlg_nl wlg_low sae_late vss vss sg13_lv_nmos w=2.6u l=0.13u        $ stack of four
+xwlg_nl wlg_low unsensed vss vss sg13_lv_nmos w=2.6u l=0.13u        $ stack of four
 
 xwlen_p wlen wlen_n vdd vdd sg13_lv_pmos w=6u l=0.13u               $ four row groups, 16 row PMOS and 20 fF of wire
-xwlen_n wlen wlen_n vss vss sg13_lv_nmos w=3u l=0.13u               $ quick end of the bitline split
+xwlen_n wlen wlen_n vss vss sg13_lv_nmos w=8u l=0.13u ng=2          $ quick end of the bitline split, 16 row PMOS of 2.5 um
 
-* LATE SENSE END
+* SENSE HELD
 * SAE can fall while CLK is still high, and sae_n alone would then open the
-* wordline a second time until CLK falls. sae_late follows sae_n down at once
-* but rises a few gate delays later, so WLEN stays low until rw_access has
-* ended the access.
-xsmid_p sae_mid sae_n vdd vdd sg13_lv_pmos w=0.15u l=0.13u          $ minimum, edge not timed
-xsmid_n sae_mid sae_n vss vss sg13_lv_nmos w=0.15u l=0.13u          $ minimum, edge not timed
-xslate_p sae_late sae_mid vdd vdd sg13_lv_pmos w=0.15u l=0.5u       $ long and narrow for the late rise
-xslate_n sae_late sae_mid vss vss sg13_lv_nmos w=0.5u l=0.13u       $ falls well within the SAE pulse
+* wordline a second time. A NAND SR latch is set by SAE_INT (sae_n low) and
+* cleared while access is low, so unsensed keeps WLEN low for the rest of the
+* access whenever SAE falls. CLK is low at power-up, which leaves it cleared.
+xsns_ps sensed sae_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u            $ set, edge not timed
+xsns_pu sensed unsensed vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xsns_ns sensed sae_n sns_mid vss sg13_lv_nmos w=0.3u l=0.13u        $ series pair, clear path
+xsns_nu sns_mid unsensed vss vss sg13_lv_nmos w=0.3u l=0.13u
+xuns_ps unsensed sensed vdd vdd sg13_lv_pmos w=0.6u l=0.13u         $ rise in the CLK-low phase, not timed
+xuns_pa unsensed access vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xuns_ns unsensed sensed uns_mid vss sg13_lv_nmos w=0.5u l=0.13u     $ series pair, one 2.6 um gate of load
+xuns_na uns_mid access vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * WRITE DRIVER ENABLE
 xwdg_pp wden_n pre_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u            $ never the first to end WDEN

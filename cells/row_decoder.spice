@@ -46,11 +46,11 @@ xrow3 low3 high wlen shared wl3 vdd vss row_decoder_row
 .subckt row_decoder_row low high wlen shared wl vdd vss
 xgate_pl wl_n low vdd vdd sg13_lv_pmos w=0.3u l=0.13u           $ address changes only in the low phase
 xgate_ph wl_n high vdd vdd sg13_lv_pmos w=0.3u l=0.13u          $ address changes only in the low phase
-xgate_pe wl_n wlen vdd vdd sg13_lv_pmos w=1u l=0.13u            $ sets the wordline fall
+xgate_pe wl_n wlen vdd vdd sg13_lv_pmos w=2.5u l=0.13u          $ sets the wordline fall after SAE_INT
 xgate_nl wl_n low shared vss sg13_lv_nmos w=3u l=0.13u          $ stack of three, small shared node
 
 xdrive_p wl wl_n vdd vdd sg13_lv_pmos w=4u l=0.13u              $ 15 fF wordline under 2 ns at ss_cold
-xdrive_n wl wl_n vss vss sg13_lv_nmos w=1.2u l=0.13u            $ holds idle rows low, fall not timed
+xdrive_n wl wl_n vss vss sg13_lv_nmos w=4u l=0.13u              $ ends the bitline split soon after SAE_INT
 .ends
 
 .subckt row_decoder a5 a4 a3 a2 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vss

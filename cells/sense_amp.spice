@@ -26,8 +26,10 @@ xfn vss xn vss vss sg13_lv_nmos w=1.2u l=1u
 * SWITCHED TRIM UNITS
 * A unit is on with its channel control at VSS and off at VDD. Long L lowers
 * the unit's threshold, so it stays inverted over more of the internal node's
-* swing at ss_cold.
-xcp0 cp0 xp cp0 vss sg13_lv_nmos w=0.18u l=1u   ; one step, about 3 mV at tt
+* swing at ss_cold. The step still falls to 0.51 of its trim-point value at
+* ss_cold and rises to 1.47 at ff_hot. Units that hold it better add enough
+* capacitance to slow the decision at ss_cold, see TRIM STEP in the design file.
+xcp0 cp0 xp cp0 vss sg13_lv_nmos w=0.18u l=1u   ; one step, 3.5 mV at tt
 xcp1 cp1 xp cp1 vss sg13_lv_nmos w=0.36u l=1u
 xcp2 cp2 xp cp2 vss sg13_lv_nmos w=0.72u l=1u
 xcp3 cp3 xp cp3 vss sg13_lv_nmos w=1.44u l=1u

@@ -9,7 +9,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import column  # noqa: E402
 import read_slice  # noqa: E402
-from trim import TrimError  # noqa: E402
+from trim import CycleSession, TrimError, find_codes  # noqa: E402
 
 CASES = Path(__file__).parent / "cases" / "benches"
 
@@ -36,45 +36,125 @@ def test_header_without_temperature_fails(monkeypatch, tmp_path):
 # READ LOGS
 
 def test_read_log():
-    split, decide = column.parse_read((CASES / "read_good.log").read_text())
+    split, value = column.parse_trial((CASES / "read_good.log").read_text())
     assert split == pytest.approx(30.412)
-    assert decide == pytest.approx(0.99998)
+    assert value == 1
 
 
 @pytest.mark.parametrize("name", ["read_garbled.log", "read_failed_measure.log"])
 def test_bad_read_log_fails(name):
     with pytest.raises(TrimError):
-        column.parse_read((CASES / name).read_text())
+        column.parse_trial((CASES / name).read_text())
 
 
-def test_read_log_without_q_fails_when_q_is_needed():
+@pytest.mark.parametrize("name", ["read_unresolved.log", "read_latch_lost.log"])
+def test_read_that_did_not_resolve_is_no_value(name):
+    assert column.parse_trial((CASES / name).read_text())[1] is None
+
+
+def test_read_log_without_outputs_fails():
     with pytest.raises(TrimError):
-        column.parse_read("split_mv = 30.1\n", with_q=True)
+        column.parse_trial("split_mv = 30.1\ndecide0 = 0.99\n")
 
 
 # WORDLINE PULSE SEARCH
 
 class FakeColumn:
-    """Split grows linearly with the wordline pulse after a dead time, as a cell discharging a bitline does."""
+    """Split of a wordline pulse: a dead time, a steep rise, then a flat top, as at 0 C and 0.55 V.
 
-    def __init__(self, slope_mv_per_ns, dead_ns):
+    A leak pulls the pair the wrong way under pulses too short to open the
+    wordline, as the other cells do at 85 C.
+    """
+
+    def __init__(self, value, slope_mv_per_ns, dead_ns, top_mv=85.0, leak_mv=0.0):
+        self.sign = 1 if value else -1
         self.slope = slope_mv_per_ns
         self.dead = dead_ns
-        self.reads = 0
+        self.top = top_mv
+        self.leak = leak_mv
+        self.widths = []
 
-    def read(self, session, head, value, width, code, write_first=True):
-        self.reads += 1
-        split = max(0.0, (width * 1e9 - self.dead) * self.slope)
-        return (split if value else -split), None
+    def __call__(self, width):
+        self.widths.append(width)
+        rise = max(0.0, (width * 1e9 - self.dead) * self.slope)
+        split = self.top * rise / (self.top + rise) * 2 if rise else -self.leak
+        return self.sign * split, 1 if self.sign > 0 else 0
 
 
-@pytest.mark.parametrize("slope, dead", [(200.0, 0.15), (12.0, 0.4), (90.0, 0.0)])
-def test_search_width_lands_on_30_mv(monkeypatch, slope, dead):
-    fake = FakeColumn(slope, dead)
-    monkeypatch.setattr(column, "read", fake.read)
+@pytest.mark.parametrize("slope, dead, leak", [(270.0, 0.3, 0.0), (120.0, 2.3, 0.0), (400.0, 0.4, 19.0)])
+def test_search_width_lands_on_30_mv(slope, dead, leak):
+    width, slope_seen = column.OTHER_WIDTH, None
     for value in (1, 0):
-        width = column.search_width(None, None, value, 0, column.FIRST_WIDTH)
-        expected = (column.TARGET_MV / slope + dead) * 1e-9
-        assert abs((width * 1e9 - dead) * slope - column.TARGET_MV) <= column.AIM_MV
-        assert width == pytest.approx(expected, rel=0.05)
-    assert fake.reads <= 4 * column.WIDTHS
+        fake = FakeColumn(value, slope, dead, leak_mv=leak)
+        width, (split, result), slope_seen = column.search_width(fake, width, slope_seen, fake.sign)
+        assert abs(fake.sign * split - column.TARGET_MV) <= column.AIM_MV
+        assert width == fake.widths[-1]                    # the judged read is the last one run
+        assert result == value
+        assert len(fake.widths) <= 10
+
+
+def test_search_width_gives_up():
+    fake = FakeColumn(1, 10.0, 0.3, top_mv=10.0)          # never reaches 30 mV
+    with pytest.raises(TrimError):
+        column.search_width(fake, column.OTHER_WIDTH)
+
+
+# CYCLED TRIM THROUGH THE TEST PINS
+
+HEAD = "* tt sample 1\n.temp 25\n.param vdd=0.6\n.param wire=1.0\n"
+
+
+def fake_pipe(mode, offsets, step):
+    return (sys.executable, str(ROOT / "tests" / "cases" / "trim" / "fake_pipe.py"), mode,
+            ",".join(str(offset) for offset in offsets), str(step))
+
+
+@pytest.mark.parametrize("offsets, step, codes", [
+    ([7.4, -11.2, 0.3, -20.9], 3.0, [2, -4, 0, -7]),
+    ([-4.6, 12.8, -0.9, 16.1], 2.6, [-2, 5, 0, 6]),
+])
+def test_cycled_trim_finds_codes(tmp_path, offsets, step, codes):
+    session = read_slice.TestModeCycles(HEAD)
+    with CycleSession("* deck\n", session, tmp_path, fake_pipe("good", offsets, step)) as compare:
+        results = find_codes(compare, 3.0)
+        compare.confirm()
+    assert [result.code for result in results] == codes
+    assert compare.retries == 0 and compare.restarts == 0
+
+
+def test_cycled_trim_fires_undecided_again(tmp_path):
+    with CycleSession("* deck\n", read_slice.TestModeCycles(HEAD), tmp_path,
+                      fake_pipe("undecided", [7.4, -11.2, 0.3, -20.9], 3.0)) as compare:
+        results = find_codes(compare, 3.0)
+    assert [result.code for result in results] == [2, -4, 0, -7]
+    assert compare.retries == compare.comparisons
+    assert any(path.name.endswith(".retry1.log") for path in tmp_path.iterdir())
+
+
+def test_cycled_trim_restarts_a_stopped_transient(tmp_path):
+    with CycleSession("* deck\n", read_slice.TestModeCycles(HEAD), tmp_path,
+                      fake_pipe("dies", [7.4, -11.2, 0.3, -20.9], 3.0)) as compare:
+        results = find_codes(compare, 3.0)
+    assert [result.code for result in results] == [2, -4, 0, -7]
+    assert compare.restarts == 1
+
+
+@pytest.mark.parametrize("mode", ["forgets", "garbled"])
+def test_cycled_trim_fails(tmp_path, mode):
+    with CycleSession("* deck\n", read_slice.TestModeCycles(HEAD), tmp_path,
+                      fake_pipe(mode, [7.4, -11.2, 0.3, -20.9], 3.0)) as compare:
+        with pytest.raises(TrimError):
+            find_codes(compare, 3.0)
+
+
+def test_cycle_moves_only_after_the_pause():
+    cycles = read_slice.TestModeCycles(HEAD)
+    first = cycles.commands([2.0, -2.0, 0.0, 1.0], [0, 3, -1, 0], 0)
+    pause = cycles.time
+    later = cycles.commands([1.0, -2.0, 0.0, 1.0], [0, 3, -1, 0], 0)
+    assert any(line.startswith("tran ") for line in first) and "resume" in later
+    times = [float(value) for line in later if line.startswith("alter @")
+             for value in line.split("[ ")[1].split(" ]")[0].split()[0::2]]
+    assert min(times) > pause and max(times) > cycles.time - 1e-12
+    moved = [line for line in later if line.startswith("alter @vtp0") or line.startswith("alter @vtn0")]
+    assert all(len(line.split("[ ")[1].split(" ]")[0].split()) == 6 for line in moved)   # ramp, point past the pause

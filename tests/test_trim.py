@@ -5,10 +5,13 @@ import pytest
 
 from trim import (
     NgspiceComparator,
+    OutOfRange,
     TrimError,
+    Undecided,
     bisect,
     code_bits,
     find_codes,
+    parse_cycle,
     parse_decisions,
     pick_code,
     read_table,
@@ -54,10 +57,23 @@ def test_find_codes(nominal_mv, actual_mv, codes):
     assert amplifiers.comparisons <= (2 + 7) + (2 + 6) + 2 * (2 + 5)
 
 
-def test_bisect_refuses_flip_outside_range():
-    amplifiers = FakeAmplifiers([1.0, -2.0, 55.0, 0.5], 3.0)
-    with pytest.raises(TrimError, match="amplifier 2"):
+@pytest.mark.parametrize("outside", [55.0, -55.0])
+def test_bisect_refuses_flip_outside_range(outside):
+    amplifiers = FakeAmplifiers([1.0, -2.0, outside, 0.5], 3.0)
+    with pytest.raises(OutOfRange, match="amplifier 2"):
         bisect(amplifiers, [0, 0, 0, 0], -40.0, 40.0, 7)
+
+
+@pytest.mark.parametrize("offsets, extra", [
+    ([7.4, -11.2, 0.3, -20.9], 0),     # every end seen from inside
+    ([39.9, -11.2, 0.3, -20.9], 1),    # amplifier 0 only ever decides 0, its high end is fired at
+    ([39.9, -39.9, 0.3, -20.9], 2),    # one end each way
+])
+def test_bisect_checks_only_ends_it_never_saw(offsets, extra):
+    amplifiers = FakeAmplifiers(offsets, 3.0)
+    found = bisect(amplifiers, [0, 0, 0, 0], -40.0, 40.0, 7)
+    assert found == pytest.approx(offsets, abs=80.0 / 2**7 / 2)
+    assert amplifiers.comparisons == 7 + extra
 
 
 # PICK
@@ -84,6 +100,33 @@ def test_parse_good_log():
 def test_parse_bad_log(name):
     with pytest.raises(TrimError):
         parse_decisions((CASES / name).read_text())
+
+
+def test_parse_cycle_good_log():
+    decisions, held = parse_cycle((CASES / "cycle_good.log").read_text())
+    assert decisions == [1, 0, 0, 1]
+    assert held == [1, 0, 1, 0]
+
+
+def test_parse_cycle_without_held_lines():
+    text = "".join(line + "\n" for line in (CASES / "cycle_good.log").read_text().splitlines()
+                   if not line.startswith("held"))
+    assert parse_cycle(text) == ([1, 0, 0, 1], None)
+    with pytest.raises(TrimError):
+        parse_cycle(text, outputs=False)
+
+
+def test_parse_cycle_undecided_is_not_a_guess():
+    with pytest.raises(Undecided, match="amplifier 2"):
+        parse_cycle((CASES / "cycle_undecided.log").read_text())
+
+
+@pytest.mark.parametrize("name", ["cycle_garbled.log", "cycle_truncated.log", "cycle_held_halfway.log",
+                                  "cycle_stopped.log"])
+def test_parse_cycle_bad_log(name):
+    with pytest.raises(TrimError) as caught:
+        parse_cycle((CASES / name).read_text())
+    assert not isinstance(caught.value, Undecided)
 
 
 def fake_deck(diffs_mv, codes):

@@ -7,6 +7,10 @@ TIE_MV = 1e-9
 FINE_MARGIN_MV = 4.0
 
 
+class OutOfRange(TrimError):
+    """A flip point that lies outside the interval searched."""
+
+
 @dataclass
 class AmplifierTrim:
     amplifier: int
@@ -46,27 +50,38 @@ def bisect(compare, codes, lo_mv, hi_mv, steps):
         if not low[amplifier] < high[amplifier]:
             raise TrimError(f"amplifier {amplifier}: empty interval {low[amplifier]} to {high[amplifier]} mV")
 
-    # BRACKET CHECK
-    at_low = _compare(compare, low, codes)
-    at_high = _compare(compare, high, codes)
-    outside = []
-    for amplifier in range(AMPLIFIERS):
-        if at_low[amplifier] != 0:
-            outside.append(f"amplifier {amplifier} decides 1 at {low[amplifier]:.3f} mV")
-        elif at_high[amplifier] != 1:
-            outside.append(f"amplifier {amplifier} decides 0 at {high[amplifier]:.3f} mV")
-    if outside:
-        raise TrimError(f"offset out of range with codes {codes}: " + ", ".join(outside))
-
     # HALVING
+    # An end of the interval counts as checked once a decision on that side
+    # was seen; an end never checked is fired at after the halving, so a flip
+    # point outside the interval still fails, and in range costs nothing.
+    checked_low = [False] * AMPLIFIERS
+    checked_high = [False] * AMPLIFIERS
+    start_low, start_high = list(low), list(high)
     for _ in range(steps):
         middle = [(a + b) / 2 for a, b in zip(low, high)]
         decisions = _compare(compare, middle, codes)
         for amplifier in range(AMPLIFIERS):
             if decisions[amplifier]:
                 high[amplifier] = middle[amplifier]
+                checked_high[amplifier] = True
             else:
                 low[amplifier] = middle[amplifier]
+                checked_low[amplifier] = True
+
+    # BRACKET CHECK
+    outside = []
+    for side, checked, ends, wanted in (("low", checked_low, start_low, 0), ("high", checked_high, start_high, 1)):
+        if all(checked):
+            continue
+        # Amplifiers already checked on this side are fired at their midpoint,
+        # and their decision is not used.
+        diffs = [(a + b) / 2 if done else end for a, b, done, end in zip(low, high, checked, ends)]
+        decisions = _compare(compare, diffs, codes)
+        for amplifier in range(AMPLIFIERS):
+            if not checked[amplifier] and decisions[amplifier] != wanted:
+                outside.append(f"amplifier {amplifier} decides {decisions[amplifier]} at {ends[amplifier]:.3f} mV")
+    if outside:
+        raise OutOfRange(f"offset out of range with codes {codes}: " + ", ".join(outside))
 
     return [(a + b) / 2 for a, b in zip(low, high)]
 

@@ -3,38 +3,53 @@ import subprocess
 from pathlib import Path
 
 from trim.common import AMPLIFIERS, TrimError
-from trim.log import parse_decisions
+from trim.log import Undecided, parse_cycle
 
 LOADED = "@@loaded"
 
 
-class NgspiceSession:
-    """One ngspice process in pipe mode; each comparison alters sources and reruns the transient.
+class NgspicePipe:
+    """One ngspice process in pipe mode on one deck: commands go in, what it prints comes back.
 
     The circuit is parsed once, so the mismatch draw and the parse time are
-    shared by every comparison of the session. The output of each comparison
-    is kept as its own log and parsed like a batch log.
+    shared by everything sent. What each send printed is kept as its own log.
     """
 
-    def __init__(self, deck_text, build_commands, workdir, ngspice=("ngspice",), attempts=1):
-        self.build_commands = build_commands
-        self.attempts = attempts
-        self.retries = 0
+    def __init__(self, deck_text, workdir, ngspice=("ngspice",)):
         self.workdir = Path(workdir)
         self.workdir.mkdir(parents=True, exist_ok=True)
-        self.comparisons = 0
-        deck = self.workdir / "session.sp"
-        deck.write_text(deck_text)
+        (self.workdir / "session.sp").write_text(deck_text)
+        self.ngspice = (ngspice,) if isinstance(ngspice, str) else tuple(ngspice)
+        self.process = None
+        self.starts = 0
+        self.start()
+
+    def start(self):
+        """Start ngspice on the deck, again after a stopped transient; every start parses anew."""
+        self.close()
+        self.starts += 1
+        # PDK is set because the kit's spiceinit builds its OSDI paths from it
+        # and the calling shell may point it at another kit.
         environment = dict(os.environ, PDK="ihp-sg13g2")
-        command = [*((ngspice,) if isinstance(ngspice, str) else ngspice), "-p", deck.name]
+        command = [*self.ngspice, "-p", "session.sp"]
         try:
             self.process = subprocess.Popen(command, cwd=self.workdir, env=environment, text=True,
                                             stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                                             stderr=subprocess.STDOUT, bufsize=1)
         except OSError as error:
             raise TrimError(f"cannot start {command[0]}: {error}") from error
-        load = self._exchange([f"echo {LOADED}"], LOADED)
-        (self.workdir / "session.log").write_text(load)
+        loaded = self._exchange([f"echo {LOADED}"], LOADED)
+        (self.workdir / f"session{self.starts}.log").write_text(loaded)
+        for line in loaded.splitlines():
+            if "Error" in line or "error:" in line:
+                raise TrimError(f"ngspice could not load {self.workdir / 'session.sp'}: {line.strip()}")
+
+    def send(self, commands, name):
+        """Run commands, keep what ngspice printed as NAME.log and return it."""
+        sentinel = f"@@end {name}"
+        text = self._exchange(list(commands) + [f"echo {sentinel}"], sentinel)
+        (self.workdir / f"{name}.log").write_text(text)
+        return text
 
     def _exchange(self, commands, sentinel):
         try:
@@ -52,38 +67,8 @@ class NgspiceSession:
         tail = "".join(captured[-5:]).strip()
         raise TrimError(f"ngspice in {self.workdir} ended (status {self.process.returncode}) before {sentinel}: {tail}")
 
-    def __call__(self, diffs_mv, codes):
-        if len(diffs_mv) != AMPLIFIERS or len(codes) != AMPLIFIERS:
-            raise TrimError(f"a comparison needs {AMPLIFIERS} differentials and {AMPLIFIERS} codes")
-        self.comparisons += 1
-        name = f"cmp{self.comparisons:04d}"
-        sentinel = f"@@end {name}"
-        # A comparison whose transient stopped or whose amplifier did not
-        # decide is fired again with the caller's next, slower settings
-        # (build_commands(diffs, codes, attempt)); every attempt keeps its log.
-        for attempt in range(self.attempts):
-            commands = list(self.build_commands(list(diffs_mv), list(codes), attempt))
-            text = self._exchange(commands + ["destroy all", f"echo {sentinel}"], sentinel)
-            log = self.workdir / (f"{name}.log" if attempt == 0 else f"{name}.retry{attempt}.log")
-            log.write_text(text)
-            try:
-                return parse_decisions(text)
-            except TrimError as error:
-                failure = error
-                if attempt + 1 < self.attempts:
-                    self.retries += 1
-        raise TrimError(f"{name}: {failure}")
-
-    def run(self, commands):
-        """Run any commands in the session and return what ngspice printed."""
-        self.runs = getattr(self, "runs", 0) + 1
-        sentinel = f"@@run {self.runs:04d}"
-        text = self._exchange(list(commands) + ["destroy all", f"echo {sentinel}"], sentinel)
-        (self.workdir / f"run{self.runs:04d}.log").write_text(text)
-        return text
-
     def close(self):
-        if self.process.poll() is None:
+        if self.process is not None and self.process.poll() is None:
             try:
                 self.process.stdin.write("quit\n")
                 self.process.stdin.flush()
@@ -96,3 +81,74 @@ class NgspiceSession:
 
     def __exit__(self, *exc):
         self.close()
+
+
+class CycleSession(NgspicePipe):
+    """One running transient; each comparison is one more sense-enable cycle of it.
+
+    The operating point is found once. Between cycles the transient is paused
+    with the amplifiers in reset, the test-pin and trim sources are moved, and
+    it resumes through the next firing, so the inputs settle and the output
+    latch keeps the previous result as on a tester.
+
+    cycles.commands(diffs_mv, codes, attempt) gives the commands of one cycle
+    and cycles.restart() forgets the transient. An undecided amplifier is fired
+    again with the next attempt's settings in the same transient; a transient
+    that stopped is started again from a new operating point.
+    """
+
+    def __init__(self, deck_text, cycles, workdir, ngspice=("ngspice",), attempts=3):
+        self.cycles = cycles
+        self.attempts = attempts
+        self.retries = 0
+        self.restarts = 0
+        self.comparisons = 0
+        self.last = None
+        super().__init__(deck_text, workdir, ngspice)
+
+    def start(self):
+        super().start()
+        self.cycles.restart()
+        self.last = None
+
+    def __call__(self, diffs_mv, codes):
+        if len(diffs_mv) != AMPLIFIERS or len(codes) != AMPLIFIERS:
+            raise TrimError(f"a comparison needs {AMPLIFIERS} differentials and {AMPLIFIERS} codes")
+        self.comparisons += 1
+        name = f"cmp{self.comparisons:04d}"
+        for attempt in range(self.attempts):
+            if attempt:
+                self.retries += 1
+            commands = self.cycles.commands(list(diffs_mv), list(codes), attempt)
+            text = self.send(commands, name if attempt == 0 else f"{name}.retry{attempt}")
+            try:
+                decisions, held = parse_cycle(text)
+            except Undecided as error:
+                failure = error
+                self.last = None
+            except TrimError as error:
+                failure = error
+                self.restarts += 1
+                self.start()
+            else:
+                self._check_held(held)
+                self.last = decisions
+                return decisions
+        raise TrimError(f"{name}: {failure}")
+
+    def _check_held(self, held):
+        # Q of a cycle is read just before the next one fires, after the
+        # amplifier reset, so a latch that loses or never takes its data fails.
+        if self.last is None:
+            return
+        if held is None:
+            raise TrimError("the log does not report what Q held of the previous comparison")
+        if held != self.last:
+            raise TrimError(f"Q held {held} after the reset, the amplifiers had decided {self.last}")
+
+    def confirm(self):
+        """Check that Q holds the last comparison through the reset, without firing again."""
+        if self.last is None:
+            return
+        text = self.send(self.cycles.commands(None, None, 0), f"cmp{self.comparisons:04d}.held")
+        self._check_held(parse_cycle(text, outputs=False)[1])
