@@ -2,9 +2,9 @@ PYTHON ?= python3
 PIP := $(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check --root-user-action=ignore
 CONFIG := signoff/bhatrimsense.toml
 CONFIGS := signoff/sa_core.toml $(CONFIG)
-GENERATED := macro/array.spice benches/checkerboard.sp benches/access.sp benches/energy.sp benches/wordline.sp
+GENERATED := macro/array.spice benches/checkerboard.sp benches/access.sp benches/energy.sp benches/wordline.sp benches/hold.sp
 
-.PHONY: all setup generate check-generated test layout kit-rules checkerboard signoff ci history crossings lock
+.PHONY: all setup generate check-generated test layout kit-rules checkerboard signoff ci history hold crossings lock
 
 all: generate layout
 
@@ -19,7 +19,7 @@ setup:
 macro/array.spice: macro/make_array.py
 	$(PYTHON) macro/make_array.py $@
 
-benches/checkerboard.sp benches/access.sp benches/energy.sp benches/wordline.sp: benches/make_decks.py
+benches/checkerboard.sp benches/access.sp benches/energy.sp benches/wordline.sp benches/hold.sp: benches/make_decks.py
 	$(PYTHON) benches/make_decks.py
 
 generate: $(GENERATED)
@@ -57,10 +57,16 @@ signoff: generate layout
 ci: check-generated test kit-rules signoff
 
 # OUTSIDE CI
-# The untrimmed offset after Q held 1 and after it held 0, on 10 dies.
+# The untrimmed offset after Q held 1 and after it held 0, on 10 dies. In this
+# mode the bench prints none of its rows' figures, so signoff sim ends non-zero
+# on every run; read history_shift_mv and the runs' own errors in its output.
 history: generate layout
-	OFFSET_HISTORY=1 signoff sim $(CONFIG) offset --corner tt --samples 10
-	OFFSET_HISTORY=1 signoff sim $(CONFIG) offset --corner ss_cold --samples 10
+	-OFFSET_HISTORY=1 signoff sim $(CONFIG) offset --corner tt --samples 10
+	-OFFSET_HISTORY=1 signoff sim $(CONFIG) offset --corner ss_cold --samples 10
+
+# The hold time of A, D, WE and CE after the CLK fall, at the slow corner.
+hold: generate layout
+	signoff sim $(CONFIG) hold --corner ss_cold
 
 # Each block's shortest benches at the crossings of the specification's
 # ranges: slow and cold at the high supply, fast and hot at the low supply,

@@ -7,8 +7,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from read_slice import (TestModeCycles, Waveforms, design_parameter, header, header_vdd, probe,  # noqa: E402
-                        run_bench, slice_deck)
+from read_slice import (TestModeCycles, Waveforms, design_parameter, header, header_vdd, print_cost,  # noqa: E402
+                        probe, run_bench, slice_deck)
 from trim import CycleSession, NgspicePipe, TrimError, code_bits, find_codes, write_table  # noqa: E402
 from trim.log import HIGH, LOW, NUMBER  # noqa: E402
 
@@ -45,8 +45,11 @@ WINDOW_MV = (29.0, 31.0)
 AIM_MV = 0.8
 WIDTHS = 10         # wordline pulse widths tried at most in each of the two phases
 # The search of each corner starts where this bench's first runs landed
-# (schematic). It converges from any start, so a poor seed costs trials only.
+# (schematic), with the slope of the split near 30 mV seen there for its
+# first secant step. It converges from any start, so a poor seed costs
+# trials only.
 FIRST_WIDTH = {"tt": 0.42e-9, "ss_cold": 2.6e-9, "ff_hot": 0.18e-9, "sf_cold": 1.32e-9, "fs_hot": 0.44e-9}
+FIRST_SLOPE = {"tt": 6.5e11, "ss_cold": 1.2e11, "ff_hot": 6.5e11, "sf_cold": 1.7e11, "fs_hot": 4.5e11}   # mV per second
 OTHER_WIDTH = 1e-9
 LIVE_MV = 3.0       # a split below this comes from a pulse too short to open the wordline
 
@@ -158,6 +161,7 @@ class ColumnSession(NgspicePipe):
     def __init__(self, head, value, code, workdir):
         self.trials = ColumnTrials(head, value, code)
         self.count = 0
+        self.retries = 0
         super().__init__(slice_deck(head, cell_value=value), workdir)
 
     def start(self):
@@ -172,6 +176,7 @@ class ColumnSession(NgspicePipe):
         try:
             return parse_trial(self.send(self.trials.commands(width), name))
         except TrimError:
+            self.retries += 1
             self.start()
             return parse_trial(self.send(["option reltol=1e-4"] + self.trials.commands(width), f"{name}.retry1"))
 
@@ -186,13 +191,15 @@ def search_width(trial, start, slope=None, sign=1):
     wordline swallows the pulse, and beyond it the split rises steeply and
     then flattens. Once widths on both sides of 30 mV are known, the next one
     is interpolated between the nearest two, or halfway where the same side
-    came back twice running. Before that the width is doubled (or halved)
-    while the split stays on one side, unless a slope (mV per second) from an
-    earlier search gives a secant step. Returns the last width tried, which
-    is the judged read, with its trial's result and the slope last seen.
+    came back twice running. Before that a secant step is taken through the
+    last two live trials, or with a slope (mV per second) from an earlier
+    search or the corner's seed, and the width is doubled (or halved) where
+    neither is known. Returns the last width tried, which is the judged read,
+    with its trial's result and the slope last seen.
     """
     below, above = None, None          # (width, split) nearest to 30 mV on each side
     sides = []
+    live = []                          # (width, split) of trials that opened the wordline
     width = start
     for _ in range(2 * WIDTHS):
         result = trial(width)
@@ -204,6 +211,11 @@ def search_width(trial, start, slope=None, sign=1):
         else:
             above = (width, split) if above is None or width < above[0] else above
         sides.append(split < TARGET_MV)
+        if split >= LIVE_MV:
+            live.append((width, split))
+            if len(live) >= 2 and live[-1][0] != live[-2][0]:
+                secant = (live[-1][1] - live[-2][1]) / (live[-1][0] - live[-2][0])
+                slope = secant if secant > 0 else slope
 
         if below is not None and above is not None:
             (w_low, s_low), (w_high, s_high) = below, above
@@ -213,7 +225,7 @@ def search_width(trial, start, slope=None, sign=1):
             else:
                 width = w_low + (TARGET_MV - max(s_low, 0.0)) / slope
         elif slope is not None and slope > 0 and split >= LIVE_MV:
-            width = max(width + (TARGET_MV - split) / slope, width / 2)
+            width = min(max(width + (TARGET_MV - split) / slope, width / 2), 2 * width)
         else:
             width = 2 * width if split < TARGET_MV else width / 2
     raise TrimError(f"no wordline pulse gave {TARGET_MV} +- {AIM_MV} mV within {2 * WIDTHS} trials")
@@ -235,11 +247,14 @@ def main():
     head = header()
     errors = 0
     outside = []
-    width, slope = FIRST_WIDTH.get(os.environ["SIGNOFF_CORNER"], OTHER_WIDTH), None
+    corner = os.environ["SIGNOFF_CORNER"]
+    width, slope = FIRST_WIDTH.get(corner, OTHER_WIDTH), FIRST_SLOPE.get(corner)
+    reads = []
     for value in (1, 0):
         # The second value starts its search from the first one's pulse and slope.
         with ColumnSession(head, value, code, work / f"read{value}") as session:
             width, (split, result), slope = search_width(session, width, slope, 1 if value else -1)
+        reads.append(session)
         split = split if value else -split
         errors += result != value
         print(f"split_at_enable_mv = {split:.2f}")
@@ -248,6 +263,9 @@ def main():
             outside.append(f"{split:.2f} mV reading {value}")
     print(f"trim_code = {code}")
     print(f"read_errors = {errors}")
+    print(f"trials = {sum(session.count for session in reads)}")
+    print(f"restarted_trials = {sum(session.retries for session in reads)}")
+    print_cost(at_trim, *reads)
     if outside:
         print(f"column: error: split at SAE_INT outside {WINDOW_MV[0]} to {WINDOW_MV[1]} mV: " + ", ".join(outside),
               file=sys.stderr)

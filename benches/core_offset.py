@@ -49,7 +49,7 @@ def core_deck(head):
     for n in range(AMPLIFIERS):
         lines += [f"xlatch{n} outp{n} outn{n} q{n} vdd 0 output_latch",
                   f"xload{n} qload{n} q{n} vdd 0 sg13g2_inv_1"]
-    saved = " ".join(f"v(q{n}) v(outp{n}) v(outn{n})" for n in range(AMPLIFIERS))
+    saved = " ".join(f"v(q{n}) v(outp{n}) v(outn{n}) v(xlatch{n}.q_b)" for n in range(AMPLIFIERS))
     lines += ["", f".save {saved} v(sae_int)", ".end", ""]
     return "\n".join(lines)
 

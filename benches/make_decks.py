@@ -373,8 +373,77 @@ def wordline():
     return "\n".join(lines)
 
 
+def hold():
+    """A write whose inputs move near the CLK fall, each input walked toward it.
+
+    Word 5 is written with 1111 into an array of zeros. One input at a time
+    moves at the CLK fall plus a delay that the walk brings down from 6 ns to
+    -30 ns in 2 ns steps, until a trial fails: the address to word 58 (every
+    bit flips), the data to 0000, WE or CE low. A trial passes when word 5
+    holds 1111 and every other cell still holds 0 at the next CLK rise. The
+    hold time of an input is the pin delay after CLK of its last passing trial.
+    """
+    start = START
+    word, other = 5, 5 ^ 0b111111
+    fall = start + T_HIGH
+    targets = {(word >> 2, 4 * b + (word & 3)) for b in range(4)}
+    moves = {"a": [f"a{i}" for i in range(6)], "d": [f"d{b}" for b in range(4)], "we": ["we"], "ce": ["ce"]}
+    lines = ["bhatrimsense hold: inputs of a write walked toward the CLK fall",
+             PERIOD, ".param " + " ".join(f"delta_{name}=1" for name in moves),
+             f".param tfall={{{fall:.6g}*tper}}", HEADER, INSTANCE, STATIC, LOADS,
+             "* DIGITAL PINS",
+             "* Each input holds its write value until tfall plus its own delay.",
+             f"vclk clk_raw 0 pwl(0 0 {at(start)} 0 {at(start, EDGE)} {{vdd}} {{tfall}} {{vdd}} {{tfall+{EDGE}}} 0)",
+             "xbuf_clk clk clk_raw vddb 0 sg13g2_buf_4",
+             "vsae sae_raw 0 0",
+             "xbuf_sae sae sae_raw vddb 0 sg13g2_buf_1"]
+    written = {**address_bits(word), **{f"d{b}": 1 for b in range(4)}, "we": 1, "ce": 1}
+    moved = {**address_bits(other), **{f"d{b}": 0 for b in range(4)}, "we": 0, "ce": 0}
+    for name, pins_moved in moves.items():
+        for pin in pins_moved:
+            before, after = level(written[pin]), level(moved[pin])
+            when = f"tfall+delta_{name}"
+            lines += [f"v{pin} {pin}_raw 0 pwl(0 {before} {{{when}}} {before} {{{when}+{EDGE}}} {after})",
+                      f"xbuf_{pin} {pin} {pin}_raw vddb 0 sg13g2_buf_1"]
+    for n in range(4):
+        lines += [f"rtp{n} test_raw tp{n} 10k", f"rtn{n} test_raw tn{n} 10k"]
+        lines += [f"rtrim{n}_{bit} trim_raw trim{n}_{bit} 10k" for bit in (4, 3, 2, 1, 0)]
+    cells = [f"xdut.xarray.xcell_{row}_{column}" for row in range(ROWS) for column in range(ROWS)]
+    lines += ["", power_up(lambda row, column: "0"), "vperiod period_node 0 {tper}", "",
+              f".tran 1n {at(start + 1)} 0 {MAX_STEP}",
+              ".save v(clk) v(vdd) v(period_node) v(a0) v(d0) v(we) v(ce)",
+              *[".save " + " ".join(f"v({cell}.q)" for cell in cells[row * ROWS:(row + 1) * ROWS])
+                for row in range(ROWS)],
+              ".control"]
+    for name, pins_moved in moves.items():
+        lines += [f"* WALK OF {name.upper()}",
+                  "set failed = 0", "set delta = 6e-9", "set passes = 0", "set hold_ns = 0",
+                  "repeat 19", "if $failed eq 0",
+                  f"alterparam delta_{name} = $delta", "reset", "run",
+                  "let half = v(vdd)[0]/2", "let last = length(time)-1", "let errors = 0"]
+        for row, column in ((r, c) for r in range(ROWS) for c in range(ROWS)):
+            cell = f"xdut.xarray.xcell_{row}_{column}.q"
+            test = "lt" if (row, column) in targets else "gt"
+            lines.append(f"let errors = errors + (v({cell})[$&last] {test} half)")
+        lines += ["meas tran clk_fall when v(clk)=$&half fall=1",
+                  f"meas tran pin_move when v({pins_moved[0]})=$&half cross=1 td=1n",
+                  "let pin_ns = 1e9*(pin_move - clk_fall)", "let source_ns = 1e9*$delta",
+                  f'echo "walk of {name}: source $&source_ns ns, pin $&pin_ns ns after CLK, $&errors cells wrong"',
+                  "if errors gt 0", "set failed = 1", "else",
+                  "set hold_ns = $&pin_ns", "let passed = $passes + 1", "set passes = $&passed", "end",
+                  "let next = $delta - 2e-9", "set delta = $&next",
+                  "end", "end",
+                  f"alterparam delta_{name} = 1", "reset",
+                  f'echo "hold_{name}_passes = $passes"',
+                  "if $passes gt 0", f'echo "hold_{name}_ns = $hold_ns"', "end",
+                  f'echo "hold_{name}_failed = $failed"']
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
 if __name__ == "__main__":
     (HERE / "checkerboard.sp").write_text(checkerboard())
     (HERE / "access.sp").write_text(access())
     (HERE / "energy.sp").write_text(energy())
     (HERE / "wordline.sp").write_text(wordline())
+    (HERE / "hold.sp").write_text(hold())

@@ -18,27 +18,33 @@ BITLINE_LOAD = "{4f+8f*wire}"  # 16 access junctions (4 fF) and 40 um of Metal2 
 
 # Comparison timing
 # Each comparison is one cycle of a running transient. The test pins move
-# while the amplifiers are in reset, SAE rises once the inputs have settled,
-# the outputs are read just before SAE falls, and the transient pauses 3 ns
-# after the fall until the next comparison. Q is read just before the next
-# firing, since at 0 C the output latch takes up to 80 ns to follow. The test
-# gates conduct with VSG = VPRE only, so at 0 C the inputs settle with a time
-# constant near 10 ns and get 80 ns. SAE stays high 40 ns (65 ns at 0 C,
-# where SAE_INT is 16 ns late and a few mV take up to 40 ns to resolve).
-# Within about 0.1 mV of its flip point an amplifier can take far longer, so
-# an undecided one is fired again with SAE high longer, the last time at
-# reltol 1e-4.
+# as SAE falls, SAE rises again once the inputs have settled, and the
+# transient pauses with SAE still high to read the amplifier outputs
+# and the output latch. Where every amplifier has parted its outputs to the
+# rails and its latch has followed, SAE falls at the start of the next
+# cycle; otherwise SAE stays high to the next look, which is the very firing
+# a longer SAE would have given. Q is read just before the next firing. The
+# test gates conduct with VSG = VPRE only, so at 0 C the inputs settle with a
+# time constant near 10 ns and get 80 ns. At 0 C SAE_INT is 17 ns late and
+# the latch has followed 43 to 57 ns after SAE rises (ss, 0.55 V), against
+# 8 to 36 ns at 25 C and 0.6 V over tt and ss. A later look costs about as
+# many time points as 16 ns more of SAE, so the first look comes late enough
+# for most comparisons at the process. Within about 0.1 mV of its
+# flip point an amplifier can take far longer, so one still undecided at the
+# last look is fired again with SAE high 400 ns at reltol 1e-4.
 T_SETTLE = (20e-9, 80e-9)       # warm, cold
-T_SAE_HIGH = ((40e-9, 65e-9), (120e-9, 150e-9), (400e-9, 400e-9))   # by attempt
+T_FIRST_LOOK = ((26e-9, 55e-9), (400e-9, 400e-9))    # SAE high at the first look, by attempt
+T_SLOW_LATER = (8e-9, 5e-9)     # first look later in ss
+T_LOOK_STEP = (8e-9, 15e-9)
+T_SAE_LIMIT = ((120e-9, 150e-9), (400e-9, 400e-9))   # SAE high at the last look, by attempt
 T_EDGE = 1e-9
-T_LOOK = 0.5e-9                 # outputs before SAE falls, Q before SAE rises
-T_PAUSE = 3e-9                  # after SAE falls
+T_LOOK = 0.5e-9                 # Q before SAE rises
 T_MAX_STEP = 2e-9
 T_STOP = 1e-3                   # far beyond any session; the transient is paused, never finished
 
 # Steps of 5 ns moved the flip point of a die at 0 C by over 1 mV, so the
 # step stays at 2 ns. reltol 1e-3 measured within 0.3 mV of 1e-4 at tt.
-RELTOL = (1e-3, 1e-3, 1e-4)
+RELTOL = (1e-3, 1e-4)
 
 
 def design_parameter(name):
@@ -166,7 +172,7 @@ def slice_deck(head, column=0, cell_value=None):
     # Every comparison starts from Q = 0 rather than from whichever state of
     # the latch the operating point finds, which can be its metastable one.
     lines.append(".nodeset " + " ".join(f"v(xlatch{n}.q_b)={vdd} v(xlatch{n}.q_i)=0" for n in range(4)))
-    saved = " ".join(f"v(q{n}) v(outp{n}) v(outn{n})" for n in range(4))
+    saved = " ".join(f"v(q{n}) v(outp{n}) v(outn{n}) v(xlatch{n}.q_b)" for n in range(4))
     lines += ["", f".save {saved} v(sae_int) v(sap0) v(san0)", ".end", ""]
     return "\n".join(lines)
 
@@ -178,9 +184,13 @@ def probe(name, node, when, vdd):
 
 
 def print_cost(*sessions):
-    """The comparisons of the bench's sessions and the CPU time of the bench and its ngspice runs."""
-    print(f"comparisons = {sum(session.comparisons for session in sessions)}")
-    print(f"retried_comparisons = {sum(session.retries for session in sessions)}")
+    """The comparisons, looks, time points and Newton iterations of the bench's sessions, and its CPU time."""
+    cycled = [session for session in sessions if hasattr(session, "comparisons")]
+    print(f"comparisons = {sum(session.comparisons for session in cycled)}")
+    print(f"later_looks = {sum(session.extensions for session in cycled)}")
+    print(f"retried_comparisons = {sum(session.retries for session in cycled)}")
+    print(f"time_points = {sum(session.timepoints for session in sessions)}")
+    print(f"newton_iterations = {sum(session.iterations for session in sessions)}")
     times = os.times()
     print(f"cpu_s = {times.children_user + times.children_system + times.user:.1f}")
 
@@ -204,10 +214,9 @@ class Waveforms:
     where ngspice reads its list again, rewritten by then.
     """
 
-    AFTER = 0.5e-9
-
-    def __init__(self, levels):
+    def __init__(self, levels, after=0.5e-9):
         self.levels = dict(levels)
+        self.after = after
 
     def commands(self, events, end, running):
         commands = []
@@ -215,7 +224,7 @@ class Waveforms:
             points = list(events.get(source, []))
             if points:
                 self.levels[source] = points[-1][1]
-            points.append((end + self.AFTER, self.levels[source]))
+            points.append((end + self.after, self.levels[source]))
             commands.append(f"alter @{source}[pwl] = [ " + " ".join(f"{t:.12g} {v:.7g}" for t, v in points) + " ]")
         return commands + ["delete all", f"stop when time > {end:.12g}",
                            "resume" if running else f"tran 1n {T_STOP:.4g} 0 {T_MAX_STEP:.4g}"]
@@ -224,29 +233,48 @@ class Waveforms:
 class TestModeCycles:
     """Commands of one comparison after another in one transient of the slice deck."""
 
+    attempts = len(T_FIRST_LOOK)
+
     def __init__(self, head):
         self.vdd = header_vdd(head)
         self.vpre = self.vdd - design_parameter("dvpre")
         self.cold = header_temp(head) < 10
+        self.slow = re.search(r"\bmos_ss", head) is not None
         self.restart()
 
     def restart(self):
         self.time = 0.0           # where the transient pauses
         self.running = False
+        self.high = None          # how long SAE has been high at the pause, None in reset
         levels = {f"vt{side}{n}": self.vpre for n in range(4) for side in "pn"}
         levels.update({f"vtrim{n}_{bit}": 0 for n in range(4) for bit in range(5)})
-        self.waves = Waveforms({"vsae": 0, **levels})
+        # The point after each pause is where SAE starts to fall, so the two
+        # share one breakpoint.
+        self.waves = Waveforms({"vsae": 0, **levels}, after=T_EDGE)
+
+    def _looks(self, when):
+        commands = []
+        for n in range(4):
+            for name, node in (("outp", f"outp{n}"), ("outn", f"outn{n}"), ("latch", f"xlatch{n}.q_b")):
+                commands += probe(f"{name}{n}", node, when, self.vdd)
+        return commands
 
     def commands(self, diffs_mv, codes, attempt):
-        """One firing with the given differentials and codes; with diffs_mv None, only the wait and Q."""
-        rise = self.time + T_EDGE + T_SETTLE[self.cold]
-        fire = diffs_mv is not None
-        fall = rise + T_EDGE + T_SAE_HIGH[attempt][self.cold]
-        end = fall + T_EDGE + T_PAUSE if fire else rise
+        """SAE falls if high, then one firing with the given differentials and codes up to its first look.
+
+        With diffs_mv None, only the fall, the wait and Q.
+        """
         events = {}
+        start = self.time
+        if self.high is not None:
+            fall = self.time + T_EDGE
+            events["vsae"] = [(fall, self.vdd), (fall + T_EDGE, 0)]
+        rise = start + T_EDGE + T_SETTLE[self.cold]
+        fire = diffs_mv is not None
+        first = T_FIRST_LOOK[attempt][self.cold] + (T_SLOW_LATER[self.cold] if self.slow and not attempt else 0)
+        look = rise + T_EDGE + first
         if fire:
-            events["vsae"] = [(rise, 0), (rise + T_EDGE, self.vdd), (fall, self.vdd), (fall + T_EDGE, 0)]
-            start = self.time + T_EDGE
+            events.setdefault("vsae", []).extend([(rise, 0), (rise + T_EDGE, self.vdd)])
             for n, (diff, code) in enumerate(zip(diffs_mv, codes)):
                 half = diff / 2000.0
                 sign, magnitude = code_bits(code)
@@ -255,17 +283,27 @@ class TestModeCycles:
                                 for bit, value in zip((4, 3, 2, 1, 0), [sign] + magnitude)})
                 for source, level in targets.items():
                     if level != self.waves.levels[source]:
-                        events[source] = [(start, self.waves.levels[source]), (start + T_EDGE, level)]
+                        events[source] = [(start + T_EDGE, self.waves.levels[source]), (start + 2 * T_EDGE, level)]
+        end = look if fire else rise
         commands = [f"option reltol={RELTOL[attempt]}"] + self.waves.commands(events, end, self.running)
 
-        probes = []
         if self.running:
-            probes += [("held", "q", rise - T_LOOK)]
-        if fire:
-            probes += [("outp", "outp", fall - T_LOOK), ("outn", "outn", fall - T_LOOK)]
-        for name, node, when in probes:
             for n in range(4):
-                commands += probe(f"{name}{n}", f"{node}{n}", when, self.vdd)
+                commands += probe(f"held{n}", f"q{n}", rise - T_LOOK, self.vdd)
+        if fire:
+            commands += self._looks(look)
         self.running = True
         self.time = end
+        self.high = first if fire else None
+        return commands
+
+    def extend(self, attempt):
+        """SAE kept high to the next look, or None past the attempt's longest SAE."""
+        step = T_LOOK_STEP[self.cold]
+        if self.high is None or self.high + step > T_SAE_LIMIT[attempt][self.cold] + 1e-12:
+            return None
+        look = self.time + step
+        commands = [f"option reltol={RELTOL[attempt]}"] + self.waves.commands({}, look, True) + self._looks(look)
+        self.time = look
+        self.high += step
         return commands

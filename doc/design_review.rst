@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working concrete cases through it. A second reading of the plan added R14. Each row gives the failing case, how serious it was, what we changed, and the run that shows it now. Where that run is not built yet, the row says so, and the item stands in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had no part in it, working concrete cases through it. A second reading of the plan added R14, and the review of the first cut R15 to R21. Each row gives the failing case, how serious it was, what we changed, and the run that shows it now. Where that run is not built yet, the row says so, and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - Inputs were held only while CLK is high, but the wordline, WDEN and SAE_INT outlive the CLK fall, so an address or data change at the fall corrupts a row.
      - serious
      - Inputs are held from a setup time before CLK rises until the wordline, WDEN and SAE_INT are low after CLK falls. Every testbench moves inputs in the middle of the low phase.
-     - ``checkerboard`` at five corners and ``checkerboard_inverse``. The hold bench that walks the input edge toward the CLK fall is not built yet.
+     - ``checkerboard`` at five corners and ``checkerboard_inverse``. The hold bench (``make hold``, outside CI) walks A, D, WE and CE toward the CLK fall: no input had to be held past the fall at ss_cold or ff_hot (schematic, one run each, figures in the README's port timing). The setup time is not measured yet (``setup-bench`` in ``signoff/pending``).
    * - R5
      - The offset measured through the test pins on a bare amplifier differs from the offset of a read, because a read sees the mux, the bitline and the latch load.
      - serious
@@ -40,13 +40,13 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - R6
      - Searching one amplifier at a time makes the offset bench alone take hours of CPU.
      - serious
-     - Each amplifier has its own test pins, so one transient fires all four and the four searches share it. One ngspice process serves a whole search, so the kit is parsed once per corner. Each bench was timed on one sample before its counts were fixed.
+     - Each amplifier has its own test pins, so one firing serves the four searches. Every comparison of a search is one cycle of a single paused transient, so the kit is parsed and the operating point found once per search, and a bisection fires at the ends of its interval only where it never saw a decision on that side. Each bench was timed on one sample before its counts were fixed.
      - CPU time of each bench from the CI run, in the README.
    * - R7
      - The drawn core's DRC and LVS would be judged by no configuration.
      - serious
-     - ``sa_core`` will get its own configuration of kind analog when it is drawn.
-     - Not built yet; pending as ``sa_core-layout``.
+     - ``sa_core`` has its own configuration of kind analog, ``signoff/sa_core.toml``.
+     - ``signoff run signoff/sa_core.toml``: DRC, LVS, extraction, ``core_offset_sigma`` and ``core_offset_mean`` on the extracted core, and two planted faults.
    * - R8
      - A 3 mV first step covers only about 30 mV of offset at tt and 24 mV at ss.
      - minor
@@ -66,7 +66,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - The passive corners acted on nothing.
      - minor
      - The corner parameter ``wire`` scales every estimated wire capacitor.
-     - Every bench. The passives-against-transistors crossing outside CI is not run yet.
+     - Every bench. ``make crossings`` runs the shortest benches with the wire loads of the other extreme against each process extreme, outside CI; it was not run yet (``crossings`` in ``signoff/pending``).
    * - R12
      - Adding trim step and noise to the model sigma biases the agreement ratio.
      - minor
@@ -76,9 +76,44 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - The latch that held the old Q kicks one amplifier output mid-regeneration, so the offset depends on history.
      - serious
      - An identical inverter on each amplifier output isolates the latch, and the offset bench loads the amplifiers with these inverters and the real latch.
-     - ``offset_trimmed``. Every comparison of the offset bench starts from Q = 0; the run with alternating previous data is not built yet.
+     - ``offset_trimmed``, whose comparisons each start from the latch state the previous one left. ``make history`` measures the untrimmed offset of every amplifier after Q held 1 and after it held 0 on 10 dies (schematic): the two differ by at most 0.08 mV, one search step, at tt and by -1.48 to +0.86 mV (sigma 0.35 mV over 40 amplifiers) at ss_cold.
    * - R14
      - The StrongARM resets both outputs high, the isolation inverters turn that into 0,0, and a NAND SR latch then drives both of its outputs high: every Q becomes 1 when SAE_INT falls and stays there. A bench that samples Q while SAE is high never sees it.
      - serious
      - The latch after the inverters is a NOR SR latch, whose hold state is 0,0.
      - ``checkerboard`` samples Q with SAE_INT low and precharge running; the offset and column benches read Q after SAE_INT has fallen.
+   * - R15
+     - The trim step does not track the corners. Measured as the same die's step at the corner over its step at its own process, 25 C and 0.6 V (k), on one amplifier with its read loads (schematic, nominal die and seeds 1 to 6, codes 4 and 8), the 1 um NMOS unit gives 0.51 to 0.66 at ss_cold, 1.43 to 1.47 at ff_hot, 0.60 to 0.68 at sf_cold and 1.03 to 1.10 at fs_hot. The first cut quoted 0.3 and 2.0 because it divided by the tt step. The internal nodes fall to a few mV within 2 ns of SAE_INT, and the latch then decides over 10 to 40 ns with both outputs near 0.2 V, where the input pair still acts and capacitance on the internal nodes no longer does.
+     - serious
+     - Four candidates were measured and eight more screened within the specification's structure (units on the internal nodes and on the outputs, either polarity, NMOS and PMOS together, lengths from 0.5 to 8 um, fixed banks up to four times larger). None reached 0.8 at ss_cold (best 0.72). An NMOS and PMOS unit on one line holds ff_hot at 1.27 but slows the decision at ss_cold by 2 to 8 ns, which the access time cannot take, so the 1 um NMOS unit is kept, inside the required 0.5 to 1.5 and outside the 0.8 to 1.2 target. The table is in the TRIM STEP section of ``design/design.spice``. The trim architecture did not change, so the plan was not reviewed again. The residual after trim is also kept down by mending R20, which had inflated it.
+     - ``offset_trimmed`` at five corners and its stretch row. The offset bench prints ``trim_step_mv`` and, from code 3 up, ``step_ratio`` (k of each amplifier against its own trim point) at every corner.
+   * - R16
+     - At ss_cold the output latch took about 17 ns from the amplifier's decision to Q, the read that drives Q low crossing three slow stages, and the access time was 39.13 ns against 40 ns.
+     - serious
+     - Q is NOR(q_b, outp_b), so a read of 0 pulls Q down straight from the isolation inverter, and a matching dummy keeps both sides loaded alike. The isolation inverters, which are all the amplifier outputs see, are unchanged.
+     - ``access_time`` at ss_cold (29.45 ns in ``signoff sim ... access --corner ss_cold``, schematic core). Not yet on the extracted core, see R7's configuration and ``sa_core-in-macro`` in ``signoff/pending``.
+   * - R17
+     - The wordline fell about 16 ns after SAE_INT at ss_cold, so the selected bitline and amplifier input kept discharging while the amplifier decided.
+     - minor
+     - A stronger WLEN pull-down, row pull-up and wordline driver NMOS. The access bench prints how long the wordline stays open after SAE_INT.
+     - Access bench: 7.7 ns at ss_cold (schematic), not yet within a few ns; taking a stage out of the wl_n path is the next step (``wordline-fall`` in ``signoff/pending``).
+   * - R18
+     - The checkerboard fired SAE 20 ns after CLK at 0.55 V while a 30 mV split needed 23.5 ns, and it printed no split.
+     - serious
+     - SAE is placed at 28/180 of the period after CLK. The deck prints the split of every read and the smallest of all of them.
+     - Project row ``checkerboard_split``, at least 30 mV at five corners.
+   * - R19
+     - WLEN reopened the wordline when SAE fell well before CLK, because the hold after sense enable was a delay.
+     - serious
+     - A NAND SR latch in the control block, set by SAE_INT and cleared when the access ends, holds WLEN low for the rest of the access.
+     - Project row ``wlen_single_pulse`` on the wordline bench, exactly one pulse at ss_cold and ff_hot (two pulses with the delay).
+   * - R20
+     - One ss_cold die stopped the offset bench with its flip point beyond -40 mV, and another kept 10.2 mV after trim. Each comparison was a transient of its own whose decision was Q 29 ns after SAE fell. On that die the operating point left one output latch at Q = 1 despite its nodeset, and at 0.55 V and 0 C Q takes up to 80 ns to fall, so a correct decision of 0 was read as 1.
+     - serious
+     - Decisions come from the amplifier outputs just before SAE falls and count only at the rails; an undecided amplifier keeps SAE high longer in the same firing, is fired once more and then fails the bench. Q must hold the decision just before the next firing. The comparisons of a search are cycles of one transient.
+     - ``offset_trimmed`` at ss_cold: all 40 dies trimmed, worst 5.85 mV (``signoff sim ... offset --corner ss_cold``, schematic, before R16's latch change). The first cut's own search, rerun on the same 40 dies, stopped on die 1 alone (``doc/failures/trim-search-read-unsettled-latch.md``).
+   * - R21
+     - The column bench searched the wordline pulse on a read alone and then judged a read after a write, which moved the split out of its 29 to 31 mV window on 18 of 150 samples.
+     - serious
+     - Every trial of the search is a write of the opposite value followed by the read, in one running transient, and the judged read is the last trial. The search follows the split in the direction of the stored value, since at 85 C leakage parts the pair the wrong way under a short pulse.
+     - ``critical_column`` at five corners, 30 samples each.

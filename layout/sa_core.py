@@ -48,11 +48,22 @@ LANE_PITCH = 1.0
 
 # MATCHING
 # The input pair and the tail are split into halves on the centroid tier.
-# Every other device of an amplifier stays whole in its own body, two bodies
-# on the tier above the centroid tier and two below it.
+# Every other device on an amplifier's own nodes stays whole in its body,
+# two bodies on the tier above the centroid tier and two below it, and the
+# trim decode of each amplifier sits on an outer tier.
 CENTROID_NETS = ("inp", "inn", "tail")
+BODY_NETS = ("xp", "xn", "outp", "outn", "inp", "inn")
+MIRRORED = ("xp", "inp", "tp", "cp0", "cp1", "cp2", "cp3", "sp0", "sp1", "sp2", "sp3")
 SPLIT_MIN_HALF = 0.5    # um; narrower devices stay whole
 MATCHED_PAIRS = (("inp", "inn"), ("xp", "xn"), ("outp", "outn"))
+# Track stacks of the pairs whose terminals interleave, on the centroid tier
+# and in a body. The tail lies between the inputs, so that its swing at
+# sense enable couples equally into both. On the centroid tier each stack
+# lies between VSS shields, because without them xn of one amplifier faced
+# xp of the next over its whole span and gave the core a systematic offset.
+CENTROID_STACK = (("shield", None, "xp", None, "inp", "tail", "inn", None, "xn", None, "shield"),
+                  (("xp", "xn"), ("inp", "inn")))
+BODY_STACK = ((None, "outp", None, "outn", None), (("outp", "outn"),))
 SIDE = re.compile(r"^(in|t|out|x|c|s)([pn])(\d*)$")
 
 
@@ -191,15 +202,18 @@ def symmetric_order(pieces, lane=False):
 
 
 def split(devices):
-    """Half devices for the centroid tier, and the whole devices of the body."""
-    half, body = [], []
+    """Half devices for the centroid tier, the whole devices on the amplifier's own nodes, and the trim decode."""
+    half, body, decode = [], [], []
     for device in devices:
-        centroid = any(net in CENTROID_NETS for net in device["nets"][:3])
-        if centroid and device["w"] / 2 >= SPLIT_MIN_HALF * 1e-6 and drawable(device["w"] * 1e6 / 2):
+        terminals = device["nets"][:3]
+        if (any(net in CENTROID_NETS for net in terminals) and device["w"] / 2 >= SPLIT_MIN_HALF * 1e-6
+                and drawable(device["w"] * 1e6 / 2)):
             half.append(dict(device, w=device["w"] / 2))
-        else:
+        elif any(net in BODY_NETS for net in terminals):
             body.append(device)
-    return half, body
+        else:
+            decode.append(device)
+    return half, body, decode
 
 
 def drawable(w):
@@ -237,6 +251,7 @@ class Drawing:
         self.layers = {}
         self.stubs = []      # (net, x, y, layer) of the tier being drawn
         self.tracks = {}
+        self.upper_stubs = []   # drawn Metal4 stubs: net, x, bottom, top
 
     def layer(self, spec):
         if spec not in self.layers:
@@ -318,13 +333,16 @@ class Drawing:
                 self.stubs.append((net, x, y, METAL2))
         return width + FOOT_EXTRA
 
-    def route(self, stubs, landings, channel_low, blocks, blocks_last=False):
-        """Metal3 tracks in one channel, one net a track, packed left to right; returns the channel top.
+    def route(self, stubs, landings, channel_low, blocks, mirrors=(), first=()):
+        """Metal3 tracks in one channel, packed left to right; returns the channel top.
 
-        Each block holds the matched pairs of one amplifier. The two tracks
-        of a pair lie side by side between VSS shields, so that each sees its
-        partner and a shield beside it, and every stub that crosses one of
-        them crosses the other too.
+        A block is a stack of track rows (None for an empty row, or a VSS
+        shield) over the hull of its nets, for matched pairs whose terminals
+        interleave. The stack is symmetric about its middle, so that each net
+        of a pair sees the same neighbours as its partner, and every stub of
+        a pair reaches the farther of its two tracks. A mirrored pair, whose
+        p and n terminals lie on either side of its body's axis, shares one
+        track row, each net on its own side.
         """
         spans = {}
         for net, x in [(net, x) for net, x, _, _ in stubs] + landings:
@@ -332,40 +350,52 @@ class Drawing:
             spans[net] = (min(low, x), max(high, x))
         partner = {}
         groups = []
-        for pairs in blocks:
-            pairs = [pair for pair in pairs if pair[0] in spans and pair[1] in spans]
-            if not pairs:
+        for stack, pairs in blocks:
+            members = [net for net in stack if net not in (None, "shield")]
+            if not all(net in spans for net in members):
                 continue
-            members = [net for pair in pairs for net in pair]
             hull = (min(spans[n][0] for n in members), max(spans[n][1] for n in members))
-            group = ["shield"]
+            for net in members:
+                spans[net] = hull
             for a, b in pairs:
                 partner[a], partner[b] = b, a
-                spans[a] = spans[b] = hull
-                group += [None, a, None, b, None, "shield"]
-            groups.append((hull, group + [None]))
-        single = [(spans[net], [net]) for net in sorted(spans, key=lambda n: (spans[n], n)) if net not in partner]
-        groups = single + groups if blocks_last else groups + single
+            groups.append(([hull], list(stack)))
+        in_blocks = {net for _, stack in groups for net in stack if net not in (None, "shield")}
+        paired = []
+        for a, b in mirrors:
+            if a in spans and b in spans and a not in in_blocks and b not in in_blocks:
+                (low_a, high_a), (low_b, high_b) = spans[a], spans[b]
+                if high_a + 0.7 < low_b or high_b + 0.7 < low_a:
+                    paired.append(([spans[a], spans[b]], [(a, b)]))
+        in_pairs = {net for _, (names,) in paired for net in names}
+        single = [([spans[net]], [net]) for net in sorted(spans, key=lambda n: (spans[n], n))
+                  if net not in in_blocks and net not in in_pairs]
 
-        # Left-edge packing. The blocks go first, next to the devices whose
-        # stubs are most of theirs, or last where the other nets are few.
+        # Left-edge packing. The nets named first and then the matched nets
+        # take the rows next to the devices, so that their stubs stay short.
+        lead = [group for group in single if group[1][0] in first]
+        groups = lead + paired + groups + [group for group in single if group not in lead]
         rows = []
         row_of = {}
         shields = []
 
-        def free(row, low, high):
-            return row >= len(rows) or all(high + 0.7 < a or low - 0.7 > b for a, b in rows[row])
+        def free(row, intervals):
+            return row >= len(rows) or all(high + 0.7 < a or low - 0.7 > b
+                                           for low, high in intervals for a, b in rows[row])
 
-        for (low, high), group in groups:
+        for intervals, group in groups:
             row = 0
-            while not all(free(row + k, low, high) for k in range(len(group))):
+            while not all(free(row + k, intervals) for k in range(len(group))):
                 row += 1
             for k, name in enumerate(group):
                 while len(rows) <= row + k:
                     rows.append([])
-                rows[row + k].append((low, high))
+                rows[row + k].extend(intervals)
                 if name == "shield":
-                    shields.append((low, high, row + k))
+                    shields.append((*intervals[0], row + k))
+                elif isinstance(name, tuple):
+                    for net in name:
+                        row_of[net] = row + k
                 elif name is not None:
                     row_of[name] = row + k
 
@@ -385,18 +415,19 @@ class Drawing:
         # below also land on every shield they pass under.
         tied = set()
         for net, x, y, layer in stubs:
-            track = y_of[net]
-            ends = [track]
+            ends = [y_of[net]]
             if net in partner:
                 pair = (y_of[net], y_of[partner[net]])
                 ends.append(max(pair) if layer == METAL2 else min(pair))
-            vias = [track]
+            vias = [y_of[net]]
             if net == "vss" and layer == METAL2:
                 landed = [k for k, (low, high, _) in enumerate(shields) if low - 0.05 <= x <= high + 0.05]
                 tied.update(landed)
                 vias += [y_row(shields[k][2]) for k in landed]
             ends += vias
             self.box(layer, x - STUB / 2, min(y, *ends) - 0.145, x + STUB / 2, max(y, *ends) + 0.145)
+            if layer == METAL4:
+                self.upper_stubs.append((net, x, min(y, *ends) - 0.145, max(y, *ends) + 0.145))
             for via in vias:
                 self.square(VIA2 if layer == METAL2 else VIA3, x, via, VIA)
         if len(tied) != len(shields):
@@ -440,9 +471,21 @@ def build(output):
 
     # The channel heights are known only once the tracks are packed, so the
     # core is drawn once with room to spare and again at the packed heights.
+    # The channel heights are known only once the tracks are packed, so the
+    # core is drawn once with room to spare and again at the packed heights.
+    # The centroid tier is moved along x, if need be, until no tier link of a
+    # matched net lands beside a Metal4 stub of its upper device row.
     plan = (amplifier, core, instances)
-    rows = draw(plan, [400, 400, 400]).rows
-    drawing = draw(plan, rows)
+    for step in range(81):
+        shift = snap((step + 1) // 2 * 0.1 * (1 if step % 2 else -1))
+        try:
+            rows = draw(plan, [400] * 5, shift).rows
+            drawing = draw(plan, rows, shift)
+            break
+        except LinkClash as clash:
+            reason = clash
+    else:
+        raise RuntimeError(f"no place for the centroid tier: {reason}")
 
     output = Path(output)
     output.parent.mkdir(parents=True, exist_ok=True)
@@ -460,9 +503,9 @@ def build(output):
     return drawing
 
 
-def draw(plan, rows):
+def draw(plan, rows, centroid_shift=0.0):
     amplifier, core, instances = plan
-    half, body = split(amplifier["devices"])
+    half, body, decode = split(amplifier["devices"])
     drawing = Drawing()
 
     def nets_for(instance):
@@ -474,13 +517,19 @@ def draw(plan, rows):
     # TIERS
     # The centroid tier holds the halves in the order A B C D D C B A between
     # two end dummies, so all four amplifiers share one centroid. The bodies
-    # of the first two amplifiers lie above it, the other two below.
+    # of the first two amplifiers lie on the tier just above it and the other
+    # two just below, so that their internal nodes stay short. The trim
+    # decode drives only static nodes and takes the outer tiers.
     count = len(instances)
     upper, lower = instances[:count // 2], instances[count // 2:]
     dummies = core["devices"]
-    centroid = [(dummies[0:1], None)] + [(half, i) for i in instances] + [(half, i) for i in reversed(instances)]
-    centroid += [(dummies[1:2], None)]
-    tiers = [[(body, i) for i in lower], centroid, [(body, i) for i in upper]]
+    centroid = [(centroid_slot(dummies[0:1], False), None)]
+    centroid += [(centroid_slot(half, False), i) for i in instances]
+    centroid += [(centroid_slot(half, True), i) for i in reversed(instances)]
+    centroid += [(centroid_slot(dummies[1:2], True), None)]
+    tiers = [[(decode, i) for i in lower], [(body, i) for i in lower], centroid,
+             [(body, i) for i in upper], [(decode, i) for i in upper]]
+    middle_tier = 2
 
     # Each body keeps an empty lane in its middle for the Metal5 lines that
     # join its matched nets to the centroid tier, placed as mirror images.
@@ -489,12 +538,23 @@ def draw(plan, rows):
                 and any(net in pair for p in body for net in p["nets"][:3])]
     offsets = [[LANE_PITCH * (0.5 + 2 * k + shift) for k in range(len(crossing))] for shift in (0, 1)]
     lane = 2 * (max(offsets[1], default=0.0) + LINK_CLEARANCE) if crossing else 0.0
-    lanes = [lane, 0.0, lane]
+    lanes = [0.0, lane, 0.0, lane, 0.0]
+    whole = [index != middle_tier for index in range(len(tiers))]
 
-    def slot_width(pieces, lane):
+    # The end slots of the centroid tier are widened to hold the Metal5 lines
+    # of the bodies' matched nets, which cannot land between the upper
+    # device row's Metal4 stubs.
+    bundle = 2 * (max(offsets[1], default=0.0) + 0.45)
+
+    def slot_width(pieces, lane, whole):
+        if any("top" in p for p in pieces):
+            width = COLUMN + max(row_width([p for p in pieces if p["top"] == top]) for top in (False, True)) + GAP
+            if all(net == "vss" for p in pieces for net in p["nets"]):
+                width += bundle
+            return snap(width)
         widths = []
         for model in ("sg13_lv_nmos", "sg13_lv_pmos"):
-            order, middle = symmetric_order([p for p in pieces if p["model"] == model], bool(lane))
+            order, middle = symmetric_order([p for p in pieces if p["model"] == model], whole)
             row = [p for p, _ in order]
             if lane:
                 widths.append(2 * max(row_width(row[:middle]), row_width(row[middle:])) + lane + 2 * GAP)
@@ -502,36 +562,52 @@ def draw(plan, rows):
                 widths.append(row_width(row))
         return snap(max(widths) + 2 * COLUMN)
 
-    widths = [[slot_width(pieces, lanes[index]) for pieces, _ in tier] for index, tier in enumerate(tiers)]
+    widths = [[slot_width(pieces, lanes[index], whole[index]) for pieces, _ in tier] for index, tier in enumerate(tiers)]
+
+    # The two bodies of a tier are pulled apart until each lane lies over
+    # the free part of an end slot of the centroid tier.
+    inner = sum(widths[middle_tier][1:-1])
+    spacing = [0.0] * len(tiers)
+    for index in range(len(tiers)):
+        if lanes[index]:
+            spacing[index] = snap(max(0.0, inner + bundle - sum(widths[index]) / len(tiers[index])))
     centres = {}
-    total = max(sum(w) for w in widths)
+    total = max(sum(w) + (len(w) - 1) * g for w, g in zip(widths, spacing))
 
     # DEVICE ROWS
     # NMOS under each channel, PMOS over it mirrored in y, so that every gate
-    # faces the tracks.
+    # faces the tracks. The centroid tier has NMOS on both sides.
     y = 0.0
     layout = []
-    for tier, tier_widths, tier_rows in zip(tiers, widths, rows):
+    for index, (tier, tier_widths, tier_rows) in enumerate(zip(tiers, widths, rows)):
         pieces = [p for group, _ in tier for p in group]
-        nmos = [p for p in pieces if p["model"].endswith("nmos")]
-        pmos = [p for p in pieces if p["model"].endswith("pmos")]
+        low_row = [p for p in pieces if not on_top(p)]
+        high_row = [p for p in pieces if on_top(p)]
         base = y + 0.8 + TAP + 0.8
-        channel_low = base + height(nmos) + GATE_GAP + 0.3 + 0.6
-        p_base = snap(channel_low + 0.4 + tier_rows * TRACK_PITCH + 0.4 + height(pmos) + GATE_GAP + 0.3 + 0.36 + 0.15)
+        channel_low = base + height(low_row) + GATE_GAP + 0.3 + 0.6
+        p_base = snap(channel_low + 0.4 + tier_rows * TRACK_PITCH + 0.4 + height(high_row) + GATE_GAP + 0.3 + 0.36 + 0.15)
         stubs = []
         drawing.stubs = stubs
-        x = snap((total - sum(tier_widths)) / 2)
+        x = snap((total - sum(tier_widths) - (len(tier_widths) - 1) * spacing[index]) / 2)
+        x += centroid_shift if index == middle_tier else 0.0
         edges = []
+        columns = []
         for (group, instance), width in zip(tier, tier_widths):
             edges.append((x, x + width))
-            for model, row_base, flipped in (("sg13_lv_nmos", base, False), ("sg13_lv_pmos", p_base, True)):
-                place_row(drawing, [p for p in group if p["model"] == model], x, width, row_base, flipped,
-                          nets_for(instance), lanes[len(layout)])
-            if lanes[len(layout)]:
-                centres[instance["name"]] = (snap(x + width / 2), 0 if len(layout) == 2 else 1)
-            x += width
-        top = taps(drawing, edges, base, p_base if pmos else None)
-        if not pmos:
+            if index == middle_tier:
+                columns.append(place_slot(drawing, group, x, width, base, p_base, nets_for(instance)))
+            else:
+                for model, row_base, flipped in (("sg13_lv_nmos", base, False), ("sg13_lv_pmos", p_base, True)):
+                    place_row(drawing, [p for p in group if p["model"] == model], x, width, row_base, flipped,
+                              nets_for(instance), lanes[index], whole[index])
+            if lanes[index]:
+                centres[instance["name"]] = (snap(x + width / 2), 0 if index > middle_tier else 1)
+            x += width + spacing[index]
+        if index == middle_tier:
+            top = taps(drawing, edges, base, p_base, "ptap1", columns)
+        else:
+            top = taps(drawing, edges, base, p_base if high_row else None)
+        if not high_row:
             top = channel_low + 0.4 + tier_rows * TRACK_PITCH + 0.4
         instances_here = list(dict.fromkeys(i["name"] for _, i in tier if i))
         layout.append({"stubs": stubs, "channel_low": channel_low,
@@ -541,25 +617,35 @@ def draw(plan, rows):
     # TIER LINKS
     # A net on several tiers gets one Metal5 line. Matched nets use the lane
     # of their body; any other is placed near the middle of its terminals,
-    # clear of every Metal4 stub and of the other lines.
+    # clear of the Metal4 stubs of the tiers it lands on and of the other
+    # lines over the same tiers.
     where = {}
     for index, tier in enumerate(layout):
         for net, x, _, _ in tier["stubs"]:
             where.setdefault(net, {}).setdefault(index, []).append(x)
     links = {}
+    paired_links = []
     for instance in instances:
         centre, shift = centres[instance["name"]]
         for (p, n), offset in zip(crossing, offsets[shift]):
             links[nets_for(instance)(p)] = snap(centre - offset)
             links[nets_for(instance)(n)] = snap(centre + offset)
-    blocked = [x for tier in layout for _, x, _, layer in tier["stubs"] if layer == METAL4]
-    for net in sorted(n for n in where if len(where[n]) > 1 and n not in links):
+            paired_links += [nets_for(instance)(p), nets_for(instance)(n)]
+
+    def reach(net):
+        return min(where[net]), max(where[net])
+
+    for net in sorted((n for n in where if len(where[n]) > 1 and n not in links),
+                      key=lambda n: (reach(n)[0] - reach(n)[1], n)):
+        low, high = reach(net)
+        blocked = [x for index in where[net] for _, x, _, layer in layout[index]["stubs"] if layer == METAL4]
+        others = [x for other, x in links.items() if reach(other)[0] <= high and reach(other)[1] >= low]
         lows = [min(xs) for xs in where[net].values()]
         highs = [max(xs) for xs in where[net].values()]
         ideal = (max(lows) + min(highs)) / 2
-        for step in range(2000):
+        for step in range(4000):
             x = snap(ideal + (step // 2 + 1) * 0.1 * (1 if step % 2 else -1)) if step else snap(ideal)
-            if all(abs(x - b) >= LINK_CLEARANCE for b in blocked) and all(abs(x - o) >= LINK_PITCH for o in links.values()):
+            if all(abs(x - b) >= LINK_CLEARANCE for b in blocked) and all(abs(x - o) >= LINK_PITCH for o in others):
                 links[net] = x
                 break
         else:
@@ -571,13 +657,36 @@ def draw(plan, rows):
     ends = {net: [] for net in links}
     partners = {}
     for index, tier in enumerate(layout):
-        blocks = [[tuple(nets_for(i)(net) for net in pair) for pair in MATCHED_PAIRS] for i in tier["instances"]]
+        if index == middle_tier:
+            stack, pairs = CENTROID_STACK
+        else:
+            stack, pairs = BODY_STACK
+        # On the centroid tier the stacks of the amplifiers whose bodies lie
+        # below take the lower rows, and those whose bodies lie above the
+        # upper rows, so that the tier links stay short.
+        order = tier["instances"]
+        if index == middle_tier:
+            order = lower[::-1] + upper[::-1]
+        blocks = [([nets_for(i)(net) if net not in (None, "shield") else net for net in stack],
+                   [tuple(nets_for(i)(net) for net in pair) for pair in pairs]) for i in order]
+        mirrors = []
+        if index != middle_tier:
+            mirrors = [tuple(nets_for(i)(net) for net in (net_p, mirror_net(net_p)))
+                       for i in tier["instances"] for net_p in MIRRORED]
         landings = [(net, x) for net, x in links.items() if index in where[net]]
-        top, y_of, partner = drawing.route(tier["stubs"], landings, tier["channel_low"], blocks, blocks_last=index == 1)
+        # Sense enable reaches every tail gate on the centroid tier, so its
+        # track goes nearest to them.
+        first = ["sae_int"] if index == middle_tier else []
+        top, y_of, partner = drawing.route(tier["stubs"], landings, tier["channel_low"], blocks, mirrors, first)
         partners.update(partner)
         used.append(round((top - tier["channel_low"] - 0.4) / TRACK_PITCH))
         for net, _ in landings:
             ends[net].append(y_of[net])
+    for net in paired_links:
+        x = links[net]
+        for other, xs, low, high in drawing.upper_stubs:
+            if other != net and abs(xs - x) < 0.45 and any(low - 0.6 < y < high + 0.6 for y in ends[net]):
+                raise LinkClash(f"the tier link of {net} at x = {x:.2f} meets a Metal4 stub of {other}")
     for net, x in links.items():
         # The lines of a matched pair span the same height.
         drawing.link(x, ends[net], ends[net] + ends.get(partners.get(net), []))
@@ -594,9 +703,55 @@ def draw(plan, rows):
     return drawing
 
 
-def place_row(drawing, pieces, x0, width, base, flipped, net_of, lane=0.0):
+def on_top(piece):
+    """Whether a piece lies in the row over the channel: PMOS, or the upper NMOS row of the centroid tier."""
+    return piece.get("top", piece["model"].endswith("pmos"))
+
+
+def centroid_slot(pieces, second):
+    """One half of an amplifier, or one end dummy, as two NMOS rows about the centroid channel.
+
+    One input's half lies in the lower row beside the tail's half, and the
+    other input's half in the upper row above it. The second half of an
+    amplifier swaps the inputs between the rows and is drawn as the mirror
+    image of the first in x, so the tier is symmetric with p and n exchanged
+    and each input sees the tail from one half only.
+    """
+    tail = [p for p in pieces if same_device(p["nets"], [mirror_net(n) for n in p["nets"]])]
+    pairs = [p for p in pieces if p not in tail]
+    if len(pairs) == 2:
+        first, other = sorted(pairs, key=lambda p: p["nets"][1] != "inp")
+        if second:
+            first, other = other, first
+        rows = [[first] + tail, [other]]
+    else:
+        rows = [[dict(p, w=p["w"] / 2)] for p in tail for top in (False, True)]
+    return [dict(piece, top=top, mirrored=second) for top, row in zip((False, True), rows) for piece in row]
+
+
+def place_slot(drawing, pieces, x0, width, base, p_base, net_of):
+    """A centroid slot: its tie column at one edge, then each row left to right (or mirrored); returns the column."""
+    mirrored = pieces[0]["mirrored"]
+    for top in (False, True):
+        u = COLUMN
+        for piece in (p for p in pieces if p["top"] == top):
+            active = active_width(piece)
+            if mirrored:
+                x = x0 + width - u - active
+            else:
+                x = x0 + u
+            drawing.device(piece, snap(x), mirrored, top, p_base if top else base, net_of)
+            u += footprint(piece)
+    return x0 + width - COLUMN / 2 if mirrored else x0 + COLUMN / 2
+
+
+class LinkClash(RuntimeError):
+    pass
+
+
+def place_row(drawing, pieces, x0, width, base, flipped, net_of, lane=0.0, whole=False):
     """A row whose pairs are mirrored about the middle of its slot, with an empty lane of the given width there."""
-    order, middle = symmetric_order(pieces, bool(lane))
+    order, middle = symmetric_order(pieces, whole)
     if lane:
         x = snap(x0 + width / 2 - lane / 2 - sum(footprint(p) for p, _ in order[:middle]))
     else:
@@ -608,12 +763,16 @@ def place_row(drawing, pieces, x0, width, base, flipped, net_of, lane=0.0):
         x += footprint(piece)
 
 
-def taps(drawing, edges, base, p_base):
-    """Substrate ties under the NMOS row and well ties over the PMOS row, linked at slot edges; returns the top."""
+def taps(drawing, edges, base, p_base, top_kind="ntap1", centroid_columns=None):
+    """Substrate ties under the lower row and ties over the upper row, linked at slot edges; returns the top.
+
+    The upper ties are well ties over PMOS, or substrate ties over the upper
+    NMOS row of the centroid tier, whose slots each have one tie column.
+    """
     left, right = edges[0][0], edges[-1][1]
     rows = [(base - 0.8 - TAP / 2, "ptap1", "vss", 0)]
     if p_base is not None:
-        rows.append((p_base + 1.0 + TAP / 2, "ntap1", "vdd", 1))
+        rows.append((p_base + 1.0 + TAP / 2, top_kind, "vdd" if top_kind == "ntap1" else "vss", 1))
     for y, name, net, side in rows:
         cell = drawing.pcell(name, w=f"{TAP:g}u", l=f"{TAP:g}u")
         count = max(2, int((right - left) // TAP_PITCH) + 1)
@@ -622,6 +781,11 @@ def taps(drawing, edges, base, p_base):
             drawing.top.insert(db.DCellInstArray(cell.cell_index(),
                                                  db.DTrans(db.DVector(snap(left + k * pitch), snap(y - TAP / 2)))))
         drawing.box(METAL1, left + 0.08, y - 0.25, right - 0.08, y + 0.25)
+        if centroid_columns is not None:
+            for x in centroid_columns:
+                drawing.square(VIA1, x, y, VIA)
+                drawing.stubs.append((net, x, y, METAL2))
+            continue
         for x0, x1 in edges:
             # Without a well row both edges of a slot take a VSS link, so that
             # the slot stays a mirror image of itself.
@@ -636,6 +800,8 @@ def taps(drawing, edges, base, p_base):
                 drawing.stubs.append((net, x, y, METAL2))
     if p_base is None:
         return None
+    if top_kind != "ntap1":
+        return rows[1][0] + TAP / 2 + 0.8
 
     # One well over the PMOS row and its ties. The kit grows a buried layer
     # 1 um inside the well, which must cover the ties' own buried layer whole.

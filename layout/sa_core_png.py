@@ -8,7 +8,7 @@ import klayout.lay as lay
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def main(gds, png, width=1200):
+def main(gds, png, width=900):
     view = lay.LayoutView()
     view.load_layout(str(gds))
     layers = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"

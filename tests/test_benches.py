@@ -93,6 +93,15 @@ def test_search_width_lands_on_30_mv(slope, dead, leak):
         assert len(fake.widths) <= 10
 
 
+@pytest.mark.parametrize("start_ns, slope_mv_per_ns", [(0.42, 650.0), (0.60, 650.0), (0.25, 120.0)])
+def test_search_width_from_a_seeded_slope(start_ns, slope_mv_per_ns):
+    fake = FakeColumn(1, 270.0, 0.3)
+    width, (split, result), _ = column.search_width(fake, start_ns * 1e-9, slope_mv_per_ns * 1e9)
+    assert abs(split - column.TARGET_MV) <= column.AIM_MV and result == 1
+    assert len(fake.widths) <= 5
+    assert all(later <= 2 * earlier for earlier, later in zip(fake.widths, fake.widths[1:]))
+
+
 def test_search_width_gives_up():
     fake = FakeColumn(1, 10.0, 0.3, top_mv=10.0)          # never reaches 30 mV
     with pytest.raises(TrimError):
@@ -122,13 +131,40 @@ def test_cycled_trim_finds_codes(tmp_path, offsets, step, codes):
     assert compare.retries == 0 and compare.restarts == 0
 
 
-def test_cycled_trim_fires_undecided_again(tmp_path):
+@pytest.mark.parametrize("mode", ["undecided", "lags"])
+def test_cycled_trim_looks_again_at_the_same_firing(tmp_path, mode):
     with CycleSession("* deck\n", read_slice.TestModeCycles(HEAD), tmp_path,
-                      fake_pipe("undecided", [7.4, -11.2, 0.3, -20.9], 3.0)) as compare:
+                      fake_pipe(mode, [7.4, -11.2, 0.3, -20.9], 3.0)) as compare:
         results = find_codes(compare, 3.0)
+        compare.confirm()
     assert [result.code for result in results] == [2, -4, 0, -7]
-    assert compare.retries == compare.comparisons
-    assert any(path.name.endswith(".retry1.log") for path in tmp_path.iterdir())
+    assert compare.retries == 0
+    assert 0 < compare.extensions <= compare.comparisons
+    assert any(path.name.endswith(".look1.log") for path in tmp_path.iterdir())
+
+
+def test_cycled_trim_fires_again_past_the_last_look(tmp_path):
+    cycles = read_slice.TestModeCycles(HEAD)
+    looks = int((read_slice.T_SAE_LIMIT[0][0] - read_slice.T_FIRST_LOOK[0][0]) / read_slice.T_LOOK_STEP[0] + 1e-9)
+    with CycleSession("* deck\n", cycles, tmp_path, fake_pipe("stuck", [7.4, -11.2, 0.3, -20.9], 3.0)) as compare:
+        with pytest.raises(TrimError, match="amplifier 2"):
+            find_codes(compare, 3.0)
+    assert compare.comparisons == 1 and compare.retries == cycles.attempts - 1
+    assert compare.extensions == looks
+    assert (tmp_path / f"cmp0001.look{looks}.log").is_file() and (tmp_path / "cmp0001.retry1.log").is_file()
+
+
+def test_sense_enable_falls_only_after_the_last_look():
+    cycles = read_slice.TestModeCycles(HEAD)
+    cycles.commands([2.0, -2.0, 0.0, 1.0], [0, 0, 0, 0], 0)
+    look = cycles.time
+    extension = cycles.extend(0)
+    sae = [line for line in extension if line.startswith("alter @vsae")][0]
+    assert sae.split("[ ")[1].split(" ]")[0].split()[1::2] == ["0.6"]         # still high
+    assert cycles.time == pytest.approx(look + read_slice.T_LOOK_STEP[0])
+    later = cycles.commands([1.0, -2.0, 0.0, 1.0], [0, 0, 0, 0], 0)
+    sae = [line for line in later if line.startswith("alter @vsae")][0].split("[ ")[1].split(" ]")[0].split()
+    assert float(sae[0]) > look and sae[1] == "0.6" and sae[3] == "0"         # falls first, after the pause
 
 
 def test_cycled_trim_restarts_a_stopped_transient(tmp_path):

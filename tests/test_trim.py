@@ -54,7 +54,18 @@ def test_find_codes(nominal_mv, actual_mv, codes):
         assert result.untrimmed_mv == pytest.approx(OFFSETS_MV[n], abs=coarse)
         assert result.residual_mv == pytest.approx(amplifiers.flip_mv(n, codes[n]), abs=fine)
         assert result.step_mv == pytest.approx(actual_mv, abs=2 * fine)
-    assert amplifiers.comparisons <= (2 + 7) + (2 + 6) + 2 * (2 + 5)
+    assert amplifiers.comparisons <= (2 + 6) + (2 + 6) + 2 * (2 + 4)
+
+
+def test_find_codes_outside_the_first_bracket():
+    offsets = [7.4, -11.2, 31.3, -20.9]
+    amplifiers = FakeAmplifiers(offsets, 3.0)
+    results = find_codes(amplifiers, 3.0)
+    assert [result.code for result in results] == [2, -4, 10, -7]
+    for n, result in enumerate(results):
+        assert result.untrimmed_mv == pytest.approx(offsets[n], abs=80.0 / 2**7 / 2)
+    with pytest.raises(OutOfRange):
+        find_codes(FakeAmplifiers([1.0, 45.0, 0.0, 0.0], 3.0), 3.0)
 
 
 @pytest.mark.parametrize("outside", [55.0, -55.0])
@@ -119,6 +130,16 @@ def test_parse_cycle_without_held_lines():
 def test_parse_cycle_undecided_is_not_a_guess():
     with pytest.raises(Undecided, match="amplifier 2"):
         parse_cycle((CASES / "cycle_undecided.log").read_text())
+
+
+def test_parse_cycle_with_latch_state():
+    assert parse_cycle((CASES / "cycle_latched.log").read_text(), latch=True) == ([1, 0, 0, 1], [1, 0, 1, 0])
+    with pytest.raises(Undecided, match="amplifier 2") as caught:
+        parse_cycle((CASES / "cycle_latch_lags.log").read_text(), latch=True)
+    assert caught.value.held == [1, 0, 1, 0]
+    with pytest.raises(TrimError) as caught:
+        parse_cycle((CASES / "cycle_good.log").read_text(), latch=True)       # no latch lines
+    assert not isinstance(caught.value, Undecided)
 
 
 @pytest.mark.parametrize("name", ["cycle_garbled.log", "cycle_truncated.log", "cycle_held_halfway.log",

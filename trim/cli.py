@@ -36,8 +36,10 @@ def main(argv=None, build_deck=None) -> int:
     parser.add_argument("--step-mv", type=float, default=3.0,
                         help="offset removed per code unit, negative if the trim acts the other way (default %(default)s)")
     parser.add_argument("--range-mv", type=float, default=40.0, help="untrimmed search range +/- (default %(default)s)")
-    parser.add_argument("--coarse-steps", type=int, default=7, help="bisection steps for the untrimmed offset (default %(default)s)")
-    parser.add_argument("--fine-steps", type=int, default=5, help="bisection steps for each residual (default %(default)s)")
+    parser.add_argument("--bracket-mv", type=float, default=20.0,
+                        help="first untrimmed bracket +/-, the whole range only where a flip lies outside (default %(default)s)")
+    parser.add_argument("--coarse-steps", type=int, default=6, help="bisection steps over the first bracket (default %(default)s)")
+    parser.add_argument("--fine-steps", type=int, default=4, help="bisection steps for each residual (default %(default)s)")
     parser.add_argument("--ngspice", default="ngspice", help="ngspice executable (default %(default)s)")
     args = parser.parse_args(argv)
 
@@ -48,7 +50,8 @@ def main(argv=None, build_deck=None) -> int:
             build_deck = _load_builder(args.deck)
         comparator = NgspiceComparator(build_deck, args.workdir, (args.ngspice,))
         table = Path(args.table) if args.table else Path(args.workdir) / "trim.csv"
-        results = find_codes(comparator, args.step_mv, args.range_mv, args.coarse_steps, args.fine_steps)
+        results = find_codes(comparator, args.step_mv, args.range_mv, args.coarse_steps, args.fine_steps,
+                             args.bracket_mv)
         table.parent.mkdir(parents=True, exist_ok=True)
         write_table(table, results)
     except TrimError as error:

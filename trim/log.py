@@ -47,21 +47,29 @@ def parse_decisions(text: str, count: int = AMPLIFIERS) -> list[int]:
 
 
 class Undecided(TrimError):
-    """An amplifier whose outputs had not parted to the rails when it was read."""
+    """An amplifier whose outputs had not parted to the rails, or whose latch had not followed, when it was read."""
+
+    def __init__(self, message, held=None):
+        super().__init__(message)
+        self.held = held
 
 
-CYCLE_LINE = re.compile(r"^\s*(outp|outn|held)(\d+)\s*=(.*)$")
+CYCLE_LINE = re.compile(r"^\s*(outp|outn|held|latch)(\d+)\s*=(.*)$")
 
 
-def parse_cycle(text: str, count: int = AMPLIFIERS, outputs: bool = True) -> tuple[list[int], list[int] | None]:
+def parse_cycle(text: str, count: int = AMPLIFIERS, outputs: bool = True,
+                latch: bool = False) -> tuple[list[int], list[int] | None]:
     """Decisions of one sense-enable cycle, and what Q held of the cycle before, from a log.
 
-    outpN and outnN are the amplifier outputs just before the reset, heldN is Q
-    just before this cycle fired, all as fractions of VDD. An amplifier counts
-    as decided only when one output is above HIGH and the other below LOW;
-    anything else raises Undecided, never a guess. held is None where the log
-    has no held lines, and a Q between LOW and HIGH is an error. With outputs
-    False the log holds held lines alone.
+    outpN and outnN are the amplifier outputs while SAE is still high, heldN is
+    Q just before this cycle fired, all as fractions of VDD. An amplifier
+    counts as decided only when one output is above HIGH and the other below
+    LOW; anything else raises Undecided, never a guess. With latch True the
+    log also gives latchN, the output latch's q_b at the same time, which must
+    already be low for a 1 and high for a 0, since the latch keeps only what
+    it took before SAE falls. held is None where the log has no held lines,
+    and a Q between LOW and HIGH is an error. With outputs False the log holds
+    held lines alone. An Undecided error carries the held values read.
     """
     values = {}
     for number, line in enumerate(text.splitlines(), start=1):
@@ -79,7 +87,7 @@ def parse_cycle(text: str, count: int = AMPLIFIERS, outputs: bool = True) -> tup
             raise TrimError(f"{name}{amplifier} is reported twice")
         values[(name, amplifier)] = float(raw)
 
-    names = ("outp", "outn") if outputs else ("held",)
+    names = (("outp", "outn", "latch") if latch else ("outp", "outn")) if outputs else ("held",)
     missing = [f"{name}{n}" for n in range(count) for name in names if (name, n) not in values]
     if missing:
         raise TrimError("log has no " + ", ".join(missing))
@@ -104,5 +112,10 @@ def parse_cycle(text: str, count: int = AMPLIFIERS, outputs: bool = True) -> tup
         elif outp < LOW and outn > HIGH:
             decisions.append(0)
         else:
-            raise Undecided(f"amplifier {n} had not resolved (outp {outp:.3f}, outn {outn:.3f} of VDD)")
+            raise Undecided(f"amplifier {n} had not resolved (outp {outp:.3f}, outn {outn:.3f} of VDD)", held)
+        if latch:
+            state = values[("latch", n)]
+            if not (state < LOW if decisions[-1] else state > HIGH):
+                raise Undecided(f"amplifier {n} decided {decisions[-1]}, its latch had not followed "
+                                f"(q_b {state:.3f} of VDD)", held)
     return decisions, held

@@ -108,24 +108,35 @@ def _residuals(compare, codes, expected, margins, steps):
         raise TrimError(f"residual search failed, check the size and sign of the step: {error}") from error
 
 
-def find_codes(compare, step_mv, range_mv=40.0, coarse_steps=7, fine_steps=5):
+def find_codes(compare, step_mv, range_mv=40.0, coarse_steps=6, fine_steps=4, bracket_mv=20.0):
     """Trim code per amplifier from measured residuals of the two codes nearest the flip."""
     if not math.isfinite(step_mv) or step_mv == 0:
         raise TrimError(f"step_mv must be a non-zero number, got {step_mv}")
     if not range_mv > 0:
         raise TrimError(f"range_mv must be positive, got {range_mv}")
+    if not 0 < bracket_mv <= range_mv:
+        raise TrimError(f"bracket_mv must be positive and at most range_mv, got {bracket_mv}")
 
     # UNTRIMMED OFFSET
-    untrimmed = bisect(compare, [0] * AMPLIFIERS, -range_mv, range_mv, coarse_steps)
+    # The first bracket spans about five sigma of the untrimmed offset. A flip
+    # point outside it is sought again over the whole range, with the steps
+    # that keep the same resolution.
+    try:
+        untrimmed = bisect(compare, [0] * AMPLIFIERS, -bracket_mv, bracket_mv, coarse_steps)
+    except OutOfRange:
+        if bracket_mv == range_mv:
+            raise
+        wider = coarse_steps + math.ceil(math.log2(range_mv / bracket_mv) - 1e-9)
+        untrimmed = bisect(compare, [0] * AMPLIFIERS, -range_mv, range_mv, wider)
 
     # FIRST CODE
     # The nominal step only places the first code. Its window allows the real
-    # step to be twice the nominal one or zero, so one more bisection step
-    # keeps the resolution.
+    # step to be twice the nominal one or zero, so two more bisection steps
+    # keep about the resolution of the other codes.
     first = [_clip(round(offset / step_mv)) for offset in untrimmed]
     expected = [offset - code * step_mv for offset, code in zip(untrimmed, first)]
     margins = [abs(step_mv) * (1 + abs(code)) + FINE_MARGIN_MV for code in first]
-    residual_first = _residuals(compare, first, expected, margins, fine_steps + 1)
+    residual_first = _residuals(compare, first, expected, margins, fine_steps + 2)
 
     # CODES EITHER SIDE OF THE FLIP
     # The step measured on the first code (the nominal one at code 0) places

@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 from pathlib import Path
 
@@ -22,6 +23,8 @@ class NgspicePipe:
         self.ngspice = (ngspice,) if isinstance(ngspice, str) else tuple(ngspice)
         self.process = None
         self.starts = 0
+        self.timepoints = 0
+        self.iterations = 0
         self.start()
 
     def start(self):
@@ -67,8 +70,21 @@ class NgspicePipe:
         tail = "".join(captured[-5:]).strip()
         raise TrimError(f"ngspice in {self.workdir} ended (status {self.process.returncode}) before {sentinel}: {tail}")
 
+    def _count_usage(self):
+        # Taken before every quit, so a restarted transient's work is counted too.
+        try:
+            text = self._exchange(["rusage traniter tranpoints", "echo @@usage"], "@@usage")
+        except TrimError:
+            return
+        for name, pattern in (("iterations", r"Transient iterations\s*=\s*(\d+)"),
+                              ("timepoints", r"Transient timepoints\s*=\s*(\d+)")):
+            match = re.search(pattern, text)
+            if match:
+                setattr(self, name, getattr(self, name) + int(match.group(1)))
+
     def close(self):
         if self.process is not None and self.process.poll() is None:
+            self._count_usage()
             try:
                 self.process.stdin.write("quit\n")
                 self.process.stdin.flush()
@@ -91,16 +107,21 @@ class CycleSession(NgspicePipe):
     it resumes through the next firing, so the inputs settle and the output
     latch keeps the previous result as on a tester.
 
-    cycles.commands(diffs_mv, codes, attempt) gives the commands of one cycle
-    and cycles.restart() forgets the transient. An undecided amplifier is fired
-    again with the next attempt's settings in the same transient; a transient
-    that stopped is started again from a new operating point.
+    cycles.commands(diffs_mv, codes, attempt) fires and pauses with SAE still
+    high, cycles.extend(attempt) keeps SAE high to the next look (None once the
+    attempt's longest SAE is reached), and cycles.restart() forgets the
+    transient. SAE falls with the next commands. An amplifier that has not
+    decided, or whose latch has not followed, is looked at again later in the
+    same firing, which is the firing a longer SAE would have given; past the
+    longest SAE it is fired again with the next attempt's settings. A
+    transient that stopped is started again from a new operating point.
     """
 
-    def __init__(self, deck_text, cycles, workdir, ngspice=("ngspice",), attempts=3):
+    def __init__(self, deck_text, cycles, workdir, ngspice=("ngspice",), attempts=None):
         self.cycles = cycles
-        self.attempts = attempts
+        self.attempts = cycles.attempts if attempts is None else attempts
         self.retries = 0
+        self.extensions = 0
         self.restarts = 0
         self.comparisons = 0
         self.last = None
@@ -119,19 +140,31 @@ class CycleSession(NgspicePipe):
         for attempt in range(self.attempts):
             if attempt:
                 self.retries += 1
-            commands = self.cycles.commands(list(diffs_mv), list(codes), attempt)
-            text = self.send(commands, name if attempt == 0 else f"{name}.retry{attempt}")
-            try:
-                decisions, held = parse_cycle(text)
-            except Undecided as error:
-                failure = error
-                self.last = None
-            except TrimError as error:
-                failure = error
-                self.restarts += 1
-                self.start()
-            else:
-                self._check_held(held)
+            label = name if attempt == 0 else f"{name}.retry{attempt}"
+            text = self.send(self.cycles.commands(list(diffs_mv), list(codes), attempt), label)
+            looks = 0
+            while True:
+                try:
+                    decisions, held = parse_cycle(text, latch=True)
+                except Undecided as error:
+                    if looks == 0:
+                        self._check_held(error.held)
+                    self.last = None
+                    failure = error
+                    extension = self.cycles.extend(attempt)
+                    if extension is None:
+                        break
+                    looks += 1
+                    self.extensions += 1
+                    text = self.send(extension, f"{label}.look{looks}")
+                    continue
+                except TrimError as error:
+                    failure = error
+                    self.restarts += 1
+                    self.start()
+                    break
+                if looks == 0:
+                    self._check_held(held)
                 self.last = decisions
                 return decisions
         raise TrimError(f"{name}: {failure}")

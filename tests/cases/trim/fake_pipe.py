@@ -3,10 +3,12 @@
 Usage: fake_pipe.py MODE OFFSETS_MV STEP_MV -p DECK. The test-pin sources are
 read from their PWL alters, the trim code from the trim pins, and each
 amplifier decides 1 where the differential exceeds its offset less code
-times the step. Modes: good; undecided (the first firing at each new
-differential leaves amplifier 2 halfway); forgets (Q reads 0 before every
-firing); dies (the fourth firing stops the transient); garbled (outputs
-print as text).
+times the step. A resume whose SAE list has no rise keeps SAE high, which
+is a later look at the same firing. Modes: good; undecided (the first look
+at each new differential leaves amplifier 2 halfway); stuck (amplifier 2
+never decides); lags (at the first look of every firing the latches still
+hold the previous result); forgets (Q reads 0 before every firing); dies
+(the fourth firing stops the transient); garbled (outputs print as text).
 """
 import os
 import re
@@ -20,14 +22,28 @@ decisions = [0, 0, 0, 0]
 previous = None
 firings = 0
 seen = set()
+rises = falls = False
+look = 0
 
 for line in sys.stdin:
     line = line.strip()
     alter = re.match(r"alter @(v\w+)\[pwl\] = \[ (.*) \]", line)
     if alter:
-        levels[alter.group(1)] = float(alter.group(2).split()[-1])
+        values = [float(x) for x in alter.group(2).split()[1::2]]
+        levels[alter.group(1)] = values[-1]
+        if alter.group(1) == "vsae":
+            rises = any(a < vdd / 2 < b for a, b in zip(values, values[1:]))
+            falls = any(a > vdd / 2 > b for a, b in zip(values, values[1:]))
         continue
     if line in ("resume",) or line.startswith("tran "):
+        if not rises and line == "resume":
+            if falls:
+                previous = list(decisions)
+            else:
+                look += 1
+                halfway = mode == "stuck"
+            continue
+        look = 0
         firings += 1
         if mode == "dies" and firings == 4 and not os.path.exists("died"):
             open("died", "w").close()
@@ -42,14 +58,16 @@ for line in sys.stdin:
             codes.append(-magnitude if bits[0] else magnitude)
         decisions = [1 if diffs[n] > offsets[n] - codes[n] * step else 0 for n in range(4)]
         key = (round(diffs[2], 6), codes[2])
-        halfway = mode == "undecided" and key not in seen
+        halfway = mode == "stuck" or (mode == "undecided" and key not in seen)
         seen.add(key)
         continue
-    echo = re.match(r'echo "?(outp|outn|held)(\d) = \$&\w+"?', line)
+    echo = re.match(r'echo "?(outp|outn|held|latch)(\d) = \$&\w+"?', line)
     if echo:
         name, n = echo.group(1), int(echo.group(2))
         if name == "held":
             value = 0.0 if mode == "forgets" else float(previous[n])
+        elif name == "latch":
+            value = float(1 - (previous[n] if mode == "lags" and look == 0 else decisions[n]))
         elif halfway and n == 2:
             value = 0.5
         else:

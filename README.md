@@ -2,7 +2,7 @@
 
 bhatrimsense is a 64-word by 4-bit SRAM hard macro (16 by 16 six-transistor cells) in IHP SG13G2, built from sg13_lv MOS only. It holds data for an always-on accelerator in near-threshold retention, from 0.55 to 0.66 V over 0 to 85 C. Its main figure is the trimmed offset of its sense amplifiers. Each bit is read by a StrongARM latch whose inputs are precharged to VPRE, 80 mV below VDD, with an input pair sized against its enable tail, and each amplifier is trimmed by a sign bit and four binary-weighted MOS-gate capacitors set from static pins. The trim code is found once, at 25 C and 0.6 V, by a production routine that forces a differential through test pins.
 
-This is a first cut: every block is a hand-written transistor netlist, simulated as a schematic with estimated wire loads. Nothing is drawn yet.
+Every block is a hand-written transistor netlist. The four amplifiers with their trim (sa_core) are also drawn, by a klayout.db script, and signed off alone on their extraction. The macro benches still simulate the core's schematic with the other blocks' estimated wire loads, because the drawn core carries too much wire on its internal nodes for the access time and the read energy (see the drawn core below).
 
 ## Block diagram
 
@@ -86,45 +86,69 @@ The whole `make ci` took 77 minutes on 8 cores, inside CI's 120 minutes but well
 
 There are no input registers. A, D, WE and CE must be stable from before CLK rises until the wordline, WDEN and SAE_INT are low again after CLK falls. Every testbench moves them in the middle of the low phase.
 
+The hold bench (`make hold`) writes word 5 while one input at a time moves at a delay from the CLK fall that it walks from 6 ns after to 30 ns before in 2 ns steps, and then checks every cell of the array at the next CLK rise. The table gives, for each input, the last change that still left the array right and the first that did not, measured between the pins at VDD/2 (schematic, `signoff sim signoff/bhatrimsense.toml hold --corner ss_cold` and `--corner ff_hot`, one run each).
+
+| Input | ss_cold, last pass | ss_cold, first fail | ff_hot, last pass | ff_hot, first fail |
+|---|---|---|---|---|
+| A5..A0 (to word 58) | 10.0 ns before CLK falls | 12.0 ns before | 0.0 ns before | 2.0 ns before |
+| D3..D0 | 4.5 ns before | 6.4 ns before | 0.1 ns before | 2.1 ns before |
+| WE | 30.5 ns before | none on the walk | 24.0 ns before | 26.0 ns before |
+| CE | 28.8 ns before | none on the walk | 23.9 ns before | 25.9 ns before |
+
+No input had to be held after the CLK fall in these runs, so the rule above leaves the whole wordline fall as margin. At ff_hot the address and data have no margin before the fall, within the walk's 2 ns resolution. The setup time before CLK rises is not measured yet.
+
 ## Operation
 
-In a read, CLK rises and the control block releases the precharge (PRE_N high). WLEN follows PRE_N, so no wordline opens onto a bitline that is still precharging. The cell splits its pair, and the split reaches the amplifier inputs through the column mux. SAE then raises SAE_INT, which fires the four amplifiers and ends WLEN, so the split stops growing while the amplifiers decide. An identical inverter on each amplifier output feeds a NOR SR latch, which holds Q through the amplifier reset, the precharge and later writes. When CLK falls, PRE_N falls only after WLEN and WDEN are low. In a write, SAE_INT is held low and WDEN pulls the bitline chosen by D to ground through the mux.
+In a read, CLK rises and the control block releases the precharge (PRE_N high). WLEN follows PRE_N, so no wordline opens onto a bitline that is still precharging. The cell splits its pair, and the split reaches the amplifier inputs through the column mux. SAE then raises SAE_INT, which fires the four amplifiers and ends WLEN, so the split stops growing while the amplifiers decide. A latch in the control block, set by SAE_INT and cleared when the access ends, keeps WLEN low for the rest of the access however early SAE falls. An identical inverter on each amplifier output feeds a NOR SR latch, which holds Q through the amplifier reset, the precharge and later writes; Q is the NOR of the latch and the isolation inverter, so a read of 0 reaches Q without waiting for the latch to flip. When CLK falls, PRE_N falls only after WLEN and WDEN are low. In a write, SAE_INT is held low and WDEN pulls the bitline chosen by D to ground through the mux.
 
 In test mode (TM high) the wordlines and all precharge are held off, the mux of the column chosen by A1..A0 stays on, and TPn and TNn drive amplifier n's inputs through gates sized as the mux gates. The amplifier then sees the input load, kickback path, output load and SAE_INT buffer of a read.
 
 ### Production trim
 
-The routine in `trim/` runs at 25 C and 0.6 V and searches all four amplifiers in the same transients. It bisects each amplifier's untrimmed offset through TPn and TNn, places a first code from the nominal step, measures the residual there, and then measures the codes on either side of the flip point that this residual implies. The code with the smallest residual wins, and a tie goes to the code of smaller magnitude. The routine writes the trim table (amplifier, code, sign and magnitude bits, residual, untrimmed offset). An ngspice log that is missing, garbled, reports an error or leaves an amplifier undecided stops it.
+The routine in `trim/` runs at 25 C and 0.6 V and searches all four amplifiers with the same firings. It bisects each amplifier's untrimmed offset through TPn and TNn, places a first code from the nominal step, measures the residual there, and then measures the codes on either side of the flip point that this residual implies. The code with the smallest residual wins, and a tie goes to the code of smaller magnitude. The routine writes the trim table (amplifier, code, sign and magnitude bits, residual, untrimmed offset).
+
+A comparison counts only when each amplifier has parted its outputs to the rails before SAE falls, and Q must still hold that decision after the amplifier reset, just before the next firing. Where an amplifier has not decided, or its latch has not followed, SAE is held high longer in the same firing, and one still undecided after 120 ns (150 ns at 0 C) is fired once more with 400 ns at reltol 1e-4, after which the search stops. It never guesses. In the benches every comparison is one cycle of a single paused transient, as on a tester, so the latch starts from the previous result. The command-line routine (`python3 -m trim`) runs one ngspice batch per comparison and reads Q. An ngspice log that is missing, garbled, reports an error or leaves an amplifier undecided stops either.
 
 ## Design choices
 
 `design/design.spice` holds DVPRE, the input pair size and alpha = WIN/WEN with their reasons. DVPRE is 80 mV, under the ss_cold ceiling of about 90 mV set by the PMOS threshold, because the mux and precharge conduct with VSG = VPRE only. Alpha is 2, since at 8 the latch did not regenerate at ss_cold (see `doc/failures/`). The precharge is sized for a 100 ns CLK-low phase at ss_cold.
 
+The trim unit is a 1 um NMOS gate on each internal node, switched by its channel. Twelve units and banks were compared by k, the step at a corner over the same die's step at its own process, 25 C and 0.6 V (table in the design file). None reached 0.8 at ss_cold, because the internal nodes have fallen within 2 ns of SAE_INT and the latch decides afterwards, where capacitance on those nodes no longer acts. The kept unit gives k of 0.51 to 0.66 at ss_cold and 1.43 to 1.47 at ff_hot (schematic, seven dies), and its first step is 3.5 mV at tt.
+
+## The drawn core
+
+`layout/sa_core.py` draws sa_core from the cell netlists with the kit's PCells (`make layout`, into `build/`). The input pair and tail of each amplifier are split into halves on a centroid tier in the order A B C D D C B A between end dummies. That tier has an NMOS row on each side of its channel: one input's half and the tail's half lie in the lower row and the other input's half above them, and the second half of each amplifier swaps the rows and is drawn mirrored, so the tier is symmetric with p and n exchanged. The other devices on each amplifier's own nodes sit whole in a body just above or below that tier, and the trim decode takes the two outer tiers. Substrate ties stand every 8 um. On the centroid tier each amplifier's tracks form one stack between VSS shields, with the tail between the inputs, and in a body the p and n nets are mirror images about a central lane. The core measures 96.22 by 119.78 um (11,525 um2). `signoff run signoff/sa_core.toml` passes DRC, LVS, extraction (capacitance only), both planted faults, the locked row on the core's offset sigma (3.27 mV against 12 mV) and a project row on its mean, the systematic offset (-0.42 mV, at most one trim step), both on the extraction at tt over 50 samples. `layout/kit_rules.py` measures LU.b and the wide-metal spacing rules on the GDS (`make kit-rules`, no violations).
+
+The extraction of that run puts 22.4 to 25.4 fF of wire on each internal node (xp and xn matched within 0.12 fF), 9.2 to 9.4 fF on each output and 62.9 fF on SAE_INT. With it in the macro benches (`signoff sim signoff/bhatrimsense.toml BENCH --corner C`, sa_core listed with its layout) the access time at ss_cold was 39.85 to 49.15 ns against the specification's 40 ns, read energy at tt 0.462 pJ against 0.4 pJ, and the trim step at tt 1.3 to 1.7 mV a code. Two earlier drawings and a larger SAE_INT driver did worse (`doc/failures/core-layout-internal-node-wiring.md`). The macro configuration therefore still simulates the core's schematic, and every macro figure below comes from the schematic. Getting the internal nodes near 10 fF needs each amplifier's own devices beside its centroid halves, which changes the plan's placement of the core.
+
+![sa_core layout](doc/sa_core_layout.png)
+
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on this machine, with ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run` prints a verdict on its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending` with its reason. Python 3.11 and pytest run the unit tests.
+The project needs `signoff`, the sign-off command installed on this machine, with ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run` prints a verdict on its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending` with its reason. Python 3.11 runs the benches, the layout script (with the klayout module) and the unit tests (pytest); `make` installs klayout and pytest from PyPI where they are missing.
 
 ## Commands
 
-The main job, the checkerboard written and read back by the whole macro at the typical corner:
+The main job, the checkerboard and the inverse checkerboard written and read back by the whole macro at the typical corner, two ngspice runs side by side of about 15 CPU minutes each:
 
     make checkerboard
 
-The tests, which CI runs: generated files checked against their generators, the unit tests, then `signoff run` on every configuration in `signoff/`:
+The tests, which CI runs: generated files checked against their generators, the unit tests, the kit-rule script on the drawn core, then `signoff run` on every configuration in `signoff/`:
 
     make ci
 
-`make lock` refreshes the project's copy of the locked rows from the shared lock.
+Outside CI, `make history` measures the untrimmed offset after Q held 1 and after it held 0 (on 10 dies of the schematic the two differ by at most 0.08 mV at tt and by up to 1.5 mV at ss_cold), and `make crossings` runs the shortest benches at the crossings of the specification's ranges. `make lock` refreshes the project's copy of the locked rows from the shared lock.
 
 ## Repository
 
 | Path | Contents |
 |---|---|
 | `cells/` | one hand-written subcircuit a block: bitcell, row_decoder, precharge, column_mux, write_driver, sense_amp, sa_core, output_latch, control |
+| `layout/` | the klayout.db script that draws sa_core, its PNG, and our LU.b and wide-metal rule script |
 | `macro/` | the macro top (hand-written) and the 16 by 16 array, typed out by `make_array.py` |
 | `design/design.spice` | DVPRE, input pair and alpha, CLK phases, nominal trim step |
 | `trim/` | the production-trim routine |
-| `benches/` | the offset and column benches (Python around ngspice), and the whole-macro decks typed out by `make_decks.py` |
-| `signoff/` | the sign-off configuration, the copy of the locked rows, the list of open items |
-| `tests/` | unit tests of the trim routine and the bench code; inputs in `tests/cases/` |
+| `benches/` | the offset, column and core offset benches (Python around ngspice), and the whole-macro decks typed out by `make_decks.py` |
+| `signoff/` | the sign-off configurations of the macro and of the drawn core, the copies of the locked rows, the list of open items |
+| `tests/` | unit tests of the trim routine, the bench code and the kit-rule script; inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | the design review table and the design failures met so far |
