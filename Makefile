@@ -72,12 +72,13 @@ hold: generate layout
 # ranges: slow and cold at the high supply, fast and hot at the low supply,
 # and the wire loads of the other extreme against each process extreme.
 CROSSINGS := "ss_cold vdd=0.66" "ff_hot vdd=0.55" "ss_cold wire=0.9" "ff_hot wire=1.1"
+# Every run is made, and the target fails if any of them did.
 crossings: generate layout
-	@for crossing in $(CROSSINGS); do set -- $$crossing; \
-	  for bench in access wordline; do signoff sim $(CONFIG) $$bench --corner $$1 --at $$2; done; \
-	  for bench in offset column; do signoff sim $(CONFIG) $$bench --corner $$1 --at $$2 --samples 2; done; \
-	  signoff sim signoff/sa_core.toml core_offset --corner $$1 --at $$2 --samples 2; \
-	done
+	@status=0; for crossing in $(CROSSINGS); do set -- $$crossing; \
+	  for bench in access wordline; do signoff sim $(CONFIG) $$bench --corner $$1 --at $$2 || status=1; done; \
+	  for bench in offset column; do signoff sim $(CONFIG) $$bench --corner $$1 --at $$2 --samples 2 || status=1; done; \
+	  signoff sim signoff/sa_core.toml core_offset --corner $$1 --at $$2 --samples 2 || status=1; \
+	done; exit $$status
 
 # Refreshes the project's copy of the locked rows; never run in CI.
 lock:

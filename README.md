@@ -31,42 +31,56 @@ TRIM0..3[4:0] ---------------------------->| trim caps, test gates |
 
 ## Results
 
-Every figure here comes from one run of `make ci` (which runs `signoff run signoff/bhatrimsense.toml`) on commit 471abd5, in a clean clone on an 8-core machine, and every one is from the schematic: transistor netlists with estimated wire loads, nothing extracted. The table is the one that run wrote. That run ended SIGNOFF FAIL only because the two unmet offset and column rows were not yet in `signoff/pending`; they are listed there now, with the model row. The run was not repeated with the new list. Stretch rows gate nothing.
+Every figure here comes from one run of `.ci/run` (which runs `make ci`) on commit edf8e3e, in a clean clone with an empty HOME and nothing beside it, on an 8-core machine. It took 38.4 minutes and 291.6 CPU-minutes. `signoff run signoff/sa_core.toml` ended SIGNOFF PASS and `signoff run signoff/bhatrimsense.toml` ended SIGNOFF OPEN, open only on model_agreement, whose model is not built yet. The macro's figures come from the schematic: every block, the core included, is its transistor netlist with estimated wire loads. Stretch rows gate nothing. The tables are the ones that run wrote.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | checkerboard written to all 64 words and read back | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
 | inverse checkerboard written to all 64 words and read back | at most 0 | 0 | bits | tt inverse=1 | 0 | 0 | met on the schematic |
-| offset sigma before trim | at most 12 | 3.6856 | mV | tt, sigma of 100 samples | 3.6856 | 3.6856 | met on the schematic |
-| offset sigma before trim, stretch | at most 8 | 3.6856 | mV | tt, sigma of 100 samples | 3.6856 | 3.6856 | met on the schematic (stretch) |
-| offset magnitude after trim, code found at 25 C and 0.6 V | at most 8 |  | mV |  |  |  | not measured |
-| offset magnitude after trim, stretch | at most 4 |  | mV |  |  |  | not measured (stretch) |
-| critical column read after trim, 30 mV across the amplifier inputs when it fires | at most 0 |  | bits |  |  |  | not measured |
-| wordline rise to latched data | at most 40 | 39.129 | ns | ss_cold | 32.92 | 39.129 | met on the schematic |
-| split across the amplifier inputs when sense enable reaches them | at least 30 | 53.465 | mV | ss_cold | 53.465 | 53.739 | met on the schematic |
-| read energy per four-bit word, every supply | at most 0.4 | 0.34493 | pJ | tt | 0.34493 | 0.34493 | met on the schematic |
+| offset sigma before trim | at most 12 | 3.2091 | mV | tt, sigma of 100 samples | 3.2091 | 3.2091 | met on the schematic |
+| offset sigma before trim, stretch | at most 8 | 3.2091 | mV | tt, sigma of 100 samples | 3.2091 | 3.2091 | met on the schematic (stretch) |
+| offset magnitude after trim, code found at 25 C and 0.6 V | at most 8 | 6.422 | mV | ff_hot sample 40 | 0.016 | 6.422 | met on the schematic |
+| offset magnitude after trim, stretch | at most 4 | 6.422 | mV | ff_hot sample 40 | 0.016 | 6.422 | missed on the schematic (stretch) |
+| critical column read after trim, 30 mV across the amplifier inputs when it fires | at most 0 | 0 | bits | tt sample 1 | 0 | 0 | met on the schematic |
+| wordline rise to latched data | at most 40 | 29.448 | ns | ss_cold | 24.297 | 29.448 | met on the schematic |
+| split across the amplifier inputs when sense enable reaches them | at least 30 | 39.038 | mV | ss_cold | 39.038 | 39.083 | met on the schematic |
+| read energy per four-bit word, every supply | at most 0.4 | 0.37361 | pJ | tt | 0.37361 | 0.37361 | met on the schematic |
 | transistor offset over model sigma; within 20% means 1/1.2 to 1/0.8 | at least 0.8333, at most 1.25 |  |  |  |  |  | not measured |
+| smallest split across the amplifier inputs at SAE_INT over the checkerboard reads | at least 30 | 50.12 | mV | ss_cold | 50.12 | 573.69 | met on the schematic |
+| wordline pulses in one CLK-high phase of a read whose SAE falls well before CLK | at least 1, at most 1 | 1 | pulses | ss_cold | 1 | 1 | met on the schematic |
 
-What that run showed beyond the table:
+The drawn core, on its extraction at tt (capacitance only):
 
-- Offset after trim was not measured as a row because one ss_cold sample stopped the bench (its flip point lay beyond -40 mV at code 0). Over the samples that ran, the worst residual was 1.8 mV at tt, 10.2 mV at ss_cold, 6.1 mV at ff_hot, 4.5 mV at sf_cold and 2.7 mV at fs_hot. The measured trim step (median over samples) was 3.5 mV a code at tt, 1.05 mV at ss_cold, 7.0 mV at ff_hot, 1.8 mV at sf_cold and 3.9 mV at fs_hot, so the step does not track the trim point (`doc/failures/`).
-- The critical column read every value correctly in all 150 samples that ran, but 18 samples stopped the bench because their split at SAE_INT after the write fell outside 29 to 31 mV (worst 17.9 mV at sf_cold).
-- Every checkerboard corner read 0 bit errors, with Q at its rail when sampled after SAE_INT had fallen.
-- The access bench fired SAE 23.5 ns after CLK at ss_cold; the energy bench's split at SAE_INT was 37 mV at tt, with 0.065 pJ of the 0.345 pJ drawn from VPRE.
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| offset sigma before trim of the extracted core alone, with its read loads | at most 12 | 3.2739 | mV | tt, sigma of 50 samples | 3.2739 | 3.2739 | met |
+| mean offset before trim of the extracted core alone (its systematic offset) | at least -3, at most 3 | -0.42498 | mV | tt, mean of 50 samples | -0.42498 | -0.42498 | met |
+
+What that run showed beyond the tables:
+
+- Worst offset after trim, over 160 amplifiers a corner (400 at tt): 1.94 mV at tt, 5.91 mV at ss_cold, 6.42 mV at ff_hot, 3.49 mV at sf_cold and 3.18 mV at fs_hot. Over 4 mV: 1 amplifier at ss_cold and 14 at ff_hot.
+- Median trim step: 3.39 mV a code at tt, 1.14 at ss_cold, 6.95 at ff_hot, 1.89 at sf_cold and 4.02 at fs_hot. The step ratio k of the amplifiers with a code of 3 or more (the same amplifier's shift at the corner over its shift at its own process, 25 C and 0.6 V) was 0.30 to 0.89 at ss_cold (median 0.53, 14 amplifiers), 0.56 to 0.82 at sf_cold (5), 1.39 at ff_hot (2) and 1.16 at fs_hot (2).
+- The critical column read every value right in all 150 samples, with 29.21 to 30.76 mV across the amplifier inputs at SAE_INT.
+- The access bench fired SAE 26.2 ns after CLK at ss_cold, and the wordline stayed open 7.7 ns after SAE_INT.
+- The checkerboard deck reads the split 2 to 6 mV lower than the same deck at reltol 1e-4 (`doc/failures/checkerboard-cpu.md`), so its split row errs on the safe side.
 
 ### CPU time
 
-Each ngspice run is single-threaded, so a run's wall time in the CI run above is close to its CPU time (the machine was fully loaded, which stretches both). The plan's estimates are beside them.
+Each ngspice run is single-threaded. The command benches print their own CPU time (cpu_s, ngspice included); the deck runs are given by their wall time in the same run, with no more runs than cores.
 
-| Bench | Runs | Per run (CI run) | Total | Plan per run | Plan total |
-|---|---|---|---|---|---|
-| checkerboard | 6 | 20 min (ff_hot) to 36 min (ss_cold, sf_cold) | 164 min | 20 min | 120 min |
-| offset | 260 | 38 s (tt) to 62 s (ss_cold) | 213 min | 14 s | 60 min |
-| column | 150 | 62 s (ff_hot) to 85 s (ss_cold) | 186 min | 20 s | 50 min |
-| access | 1 | 2.8 min | 2.8 min | 2 min | 2 min |
-| energy | 1 | 0.9 min | 0.9 min | 2 min | 2 min |
+| Bench | Runs | CPU a run | CPU-minutes |
+|---|---|---|---|
+| checkerboard | 6 | 14.4 (ff_hot) to 17.1 min (sf_cold) | 95.3 |
+| offset | 260 | 13.5 s (tt) to 27.4 s (ss_cold), mean of each corner | 88.2 |
+| column | 150 | 36.3 s (fs_hot) to 40.6 s (sf_cold), mean of each corner | 97.1 |
+| access | 1 | 99 s | 1.7 |
+| energy | 1 | 41 s | 0.7 |
+| wordline | 2 | 29 to 31 s | 1.0 |
+| core_offset, on the extracted core | 50 | 4.1 s | 3.5 |
+| planted faults of the core (its row rerun, the kit-rule script) | 50 | 3.9 s | 3.2 |
+| whole `.ci/run`, user and system time | | | 291.6 |
 
-The whole `make ci` took 77 minutes on 8 cores, inside CI's 120 minutes but well over the 30 we aim at. The whole-macro decks are held to a 0.5 ns step (`doc/failures/macro-timestep-too-small.md`), which sets the checkerboard's length. The offset and column benches already share one ngspice session per condition, fire all four amplifiers in each transient, run comparisons at reltol 1e-3 and stop the wordline search at SAE_INT; no row or sample was cut. The model bench is not built yet.
+That is well over the 180 CPU-minutes we aim at, so CI would not finish within 120 minutes on two cores. The checkerboard is held by the 2,332 kit MOS that every Newton step evaluates and by the edges of its sources (`doc/failures/checkerboard-cpu.md`), and the offset and column benches by about 0.9 CPU-s a warm comparison cycle of the read slice (`doc/failures/offset-column-cpu.md`). No row or sample was cut. The item stands in `signoff/pending` as `cpu-budget`.
 
 ## Ports
 
@@ -137,7 +151,7 @@ The tests, which CI runs: generated files checked against their generators, the 
 
     make ci
 
-Outside CI, `make history` measures the untrimmed offset after Q held 1 and after it held 0 (on 10 dies of the schematic the two differ by at most 0.08 mV at tt and by up to 1.5 mV at ss_cold), and `make crossings` runs the shortest benches at the crossings of the specification's ranges. `make lock` refreshes the project's copy of the locked rows from the shared lock.
+Outside CI, `make history` measures the untrimmed offset after Q held 1 and after it held 0 (on 10 dies of the schematic the two differ by at most 0.08 mV at tt and by up to 1.5 mV at ss_cold), and `make crossings` runs the shortest benches at the crossings of the specification's ranges (results in `doc/crossings.md`). `make hold` walks the inputs toward the CLK fall (see the port timing). `make lock` refreshes the project's copy of the locked rows from the shared lock.
 
 ## Repository
 
@@ -151,4 +165,4 @@ Outside CI, `make history` measures the untrimmed offset after Q held 1 and afte
 | `benches/` | the offset, column and core offset benches (Python around ngspice), and the whole-macro decks typed out by `make_decks.py` |
 | `signoff/` | the sign-off configurations of the macro and of the drawn core, the copies of the locked rows, the list of open items |
 | `tests/` | unit tests of the trim routine, the bench code and the kit-rule script; inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | the design review table and the design failures met so far |
+| `doc/` | the design review table, the crossings run, the layout picture and the design failures met so far |
