@@ -57,12 +57,10 @@ signoff: generate layout
 ci: check-generated test kit-rules signoff
 
 # OUTSIDE CI
-# The untrimmed offset after Q held 1 and after it held 0, on 10 dies. In this
-# mode the bench prints none of its rows' figures, so signoff sim ends non-zero
-# on every run; read history_shift_mv and the runs' own errors in its output.
+# The untrimmed offset after Q held 1 and after it held 0, on 10 dies.
 history: generate layout
-	-OFFSET_HISTORY=1 signoff sim $(CONFIG) offset --corner tt --samples 10
-	-OFFSET_HISTORY=1 signoff sim $(CONFIG) offset --corner ss_cold --samples 10
+	signoff sim $(CONFIG) history --corner tt --samples 10
+	signoff sim $(CONFIG) history --corner ss_cold --samples 10
 
 # The hold time of A, D, WE and CE after the CLK fall, at the slow corner.
 hold: generate layout
