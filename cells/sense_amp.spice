@@ -26,8 +26,8 @@ xfn vss xn vss vss sg13_lv_nmos w=1.2u l=1u
 * SWITCHED TRIM UNITS
 * A unit is on with its channel control at VSS and off at VDD. Long L lowers
 * the unit's threshold, so it stays inverted over more of the internal node's
-* swing at ss_cold. The step still falls to 0.51 of its trim-point value at
-* ss_cold and rises to 1.47 at ff_hot. Units that hold it better add enough
+* swing at ss_cold. The step still falls to about half of its trim-point
+* value at ss_cold and rises to about 1.4 times it at ff_hot. Units that hold it better add enough
 * capacitance to slow the decision at ss_cold, see TRIM STEP in the design file.
 xcp0 cp0 xp cp0 vss sg13_lv_nmos w=0.18u l=1u   ; one step, 3.5 mV at tt
 xcp1 cp1 xp cp1 vss sg13_lv_nmos w=0.36u l=1u

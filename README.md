@@ -31,7 +31,7 @@ TRIM0..3[4:0] ---------------------------->| trim caps, test gates |
 
 ## Results
 
-Every figure here comes from one run of `.ci/run` (which runs `make ci`) on commit edf8e3e, in a clean clone with an empty HOME and nothing beside it, on an 8-core machine. It took 38.4 minutes and 291.6 CPU-minutes. `signoff run signoff/sa_core.toml` ended SIGNOFF PASS and `signoff run signoff/bhatrimsense.toml` ended SIGNOFF OPEN, open only on model_agreement, whose model is not built yet. The macro's figures come from the schematic: every block, the core included, is its transistor netlist with estimated wire loads. Stretch rows gate nothing. The tables are the ones that run wrote.
+Every figure here comes from one run of `.ci/run` (which runs `make ci`) on commit edf8e3e, in a clean clone with an empty HOME and nothing beside it, on an 8-core machine. The same run on commits ecb3405 and 1c6d72a, which changed only documents, the pending list and make targets outside CI, wrote the same tables. The CPU times below are those of the run on 1c6d72a, which took 40.0 minutes and 304.6 CPU-minutes. `signoff run signoff/sa_core.toml` ended SIGNOFF PASS and `signoff run signoff/bhatrimsense.toml` ended SIGNOFF OPEN, open only on model_agreement, whose model is not built yet. The macro's figures come from the schematic: every block, the core included, is its transistor netlist with estimated wire loads. Stretch rows gate nothing. The tables are the ones that run wrote.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -70,17 +70,17 @@ Each ngspice run is single-threaded. The command benches print their own CPU tim
 
 | Bench | Runs | CPU a run | CPU-minutes |
 |---|---|---|---|
-| checkerboard | 6 | 14.4 (ff_hot) to 17.1 min (sf_cold) | 95.3 |
-| offset | 260 | 13.5 s (tt) to 27.4 s (ss_cold), mean of each corner | 88.2 |
-| column | 150 | 36.3 s (fs_hot) to 40.6 s (sf_cold), mean of each corner | 97.1 |
-| access | 1 | 99 s | 1.7 |
-| energy | 1 | 41 s | 0.7 |
-| wordline | 2 | 29 to 31 s | 1.0 |
-| core_offset, on the extracted core | 50 | 4.1 s | 3.5 |
-| planted faults of the core (its row rerun, the kit-rule script) | 50 | 3.9 s | 3.2 |
-| whole `.ci/run`, user and system time | | | 291.6 |
+| checkerboard | 6 | 15.9 (ff_hot) to 18.1 min (sf_cold) | 102.9 |
+| offset | 260 | 15.4 s (tt) to 27.5 s (ss_cold), mean of each corner | 88.4 |
+| column | 150 | 30.9 s (ff_hot) to 47.1 s (sf_cold), mean of each corner | 101.5 |
+| access | 1 | 1.9 min | 1.9 |
+| energy | 1 | 0.8 min | 0.8 |
+| wordline | 2 | 0.5 to 0.6 min | 1.1 |
+| core_offset, on the extracted core | 50 | 4.2 s | 3.5 |
+| planted faults of the core (its row rerun, the kit-rule script) | 50 | 4.1 s | 3.4 |
+| whole `.ci/run`, user and system time | | | 304.6 |
 
-That is well over the 180 CPU-minutes we aim at, so CI would not finish within 120 minutes on two cores. The checkerboard is held by the 2,332 kit MOS that every Newton step evaluates and by the edges of its sources (`doc/failures/checkerboard-cpu.md`), and the offset and column benches by about 0.9 CPU-s a warm comparison cycle of the read slice (`doc/failures/offset-column-cpu.md`). No row or sample was cut. The item stands in `signoff/pending` as `cpu-budget`.
+That is well over the 180 CPU-minutes we aim at and the 220 that CI can take, so CI would not finish within 120 minutes on two cores. The checkerboard is held by the 2,332 kit MOS that every Newton step evaluates and by the edges of its sources (`doc/failures/checkerboard-cpu.md`), and the offset and column benches by about 0.9 CPU-s a warm comparison cycle of the read slice (`doc/failures/offset-column-cpu.md`). No row or sample was cut. The item stands in `signoff/pending` as `cpu-budget`.
 
 ## Ports
 
