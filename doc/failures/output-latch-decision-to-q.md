@@ -19,3 +19,24 @@ With the wordline changes of the same step, the access bench at ss_cold gives th
 | split at SAE_INT | 53.5 mV | 39.1 mV |
 
 The read of 1 is now the slower one, about 18 ns from the amplifier output crossing VDD/2 to Q, of which about 6 ns is the isolation inverter.
+
+## One stage from the decision
+
+The read of 1 still crossed the latch. At ss_cold (`signoff sim signoff/bhatrimsense.toml access --corner ss_cold`, schematic, with the nodes of amplifier 0 written out by wrdata) outn crossed VDD/2 12.2 ns after the wordline, outn_b 6.2 ns later, q_b 6.6 ns after that and Q 4.5 ns after q_b, so 17.3 of the 29.45 ns were spent in the latch. On the extracted core the same path took 18.7 ns from outn at 0.1 V to Q.
+
+Q is now NOT(outp_b + q_b*outn). The amplifier's outn drives a 1.2 um PMOS in parallel with the q_b PMOS, under the outp_b PMOS, so a read of 1 raises Q one stage after the decision, and a read of 0 still pulls Q down from outp_b. In the hold state outn is high and outp_b low, so Q is the inverse of q_b as before. The dummy gate on the other side takes outp, so both amplifier outputs see the same load. The latch flip is no longer on either path to Q, so its series PMOS are 1 um (were 2 um), which lightens outp_b and outn_b. The isolation PMOS is 1.2 um (was 0.6 um) and the read-of-0 NMOS 1.2 um (was 0.6 um).
+
+| Run (schematic unless stated) | Before | After |
+|---|---|---|
+| `signoff sim signoff/bhatrimsense.toml access --corner ss_cold`, read of 1 | 29.45 ns | 16.85 ns |
+| the same, read of 0 | 24.30 ns | 19.38 ns |
+| `... access --corner ff_hot`, access time | | 3.48 ns |
+| `... energy --corner tt` | 0.374 pJ | 0.378 pJ |
+| `... wordline --corner ss_cold` and `--corner ff_hot` | 1 pulse | 1 pulse |
+| `... offset --corner ss_cold --samples 2`, CPU-s per sample | 24.1, 28.2 | 24.9, 27.0 |
+| `signoff sim signoff/sa_core.toml core_offset --corner tt`, extracted core, 50 samples | 3.27 mV sigma, -0.42 mV mean | 3.32 mV sigma, -0.43 mV mean |
+| `... checkerboard --corner ss_cold --at inverse=0` | 0 bit errors, 50.12 mV, 1007 CPU-s | 0 bit errors, 50.12 mV, 966 CPU-s |
+| access at ss_cold with the drawn core listed by its layout (extracted) | 39.85 to 49.15 ns | 31.87 to 39.37 ns |
+| energy at tt, the same | 0.462 pJ | 0.467 pJ |
+
+Two intermediate sizings were run at ss_cold for the read of 0: the 1.2 um isolation PMOS alone gave 21.11 ns and the 1.2 um NMOS alone 23.23 ns. At ff_hot the wrdata of amplifier 0 shows Q held within 13 mV of ground through a read of 0 after a 0, although the losing output dips to 0.44 V, so the outn PMOS does not glitch Q there.
