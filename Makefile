@@ -4,7 +4,7 @@ CONFIG := signoff/bhatrimsense.toml
 CONFIGS := signoff/sa_core.toml $(CONFIG)
 GENERATED := macro/array.spice benches/checkerboard.sp benches/access.sp benches/energy.sp benches/wordline.sp benches/hold.sp
 
-.PHONY: all setup generate check-generated test layout kit-rules checkerboard signoff ci history hold crossings lock
+.PHONY: all setup generate check-generated test layout kit-rules checkerboard signoff ci history trim-sweep hold crossings lock
 
 all: generate layout
 
@@ -61,6 +61,11 @@ ci: check-generated test kit-rules signoff
 history: generate layout
 	signoff sim $(CONFIG) history --corner tt --samples 10
 	signoff sim $(CONFIG) history --corner ss_cold --samples 10
+
+# The step of 8 trim codes at each corner against the same die's step at 25 C
+# and 0.6 V, on 10 dies.
+trim-sweep: generate layout
+	signoff sim $(CONFIG) trim_step --corner ss_cold,ff_hot,sf_cold,fs_hot --samples 10
 
 # The hold time of A, D, WE and CE after the CLK fall, at the slow corner.
 hold: generate layout

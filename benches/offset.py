@@ -53,6 +53,40 @@ def history(work):
         print(f"history_shift_mv = {after_one[n] - after_zero[n]:.3f}")
 
 
+# TRIM STEP RUN
+# With OFFSET_STEP set, the bench measures the flip point of every amplifier
+# at codes 0 and +-STEP_CODE, at the trim point and at the corner, and prints
+# the shift and its ratio k. A shift of 8 codes is many search bins wide, so
+# k is read to a few hundredths, where the chosen code of a die at the corner
+# leaves it uncertain by up to a quarter. make trim-sweep runs it outside CI.
+STEP_CODE = 8
+STEP_STEPS = 8            # 0.31 mV over the whole range
+STEP_RANGE_MV = 80.0      # 8 codes at ff_hot move the flip point about 55 mV
+
+
+def shifts(compare):
+    zero = bisect(compare, [0] * AMPLIFIERS, -RANGE_MV, RANGE_MV, STEP_STEPS)
+    # The code whose shift moves the flip point toward zero keeps it in range.
+    codes = [STEP_CODE if offset >= 0 else -STEP_CODE for offset in zero]
+    coded = bisect(compare, codes, -STEP_RANGE_MV, STEP_RANGE_MV, STEP_STEPS + 1)
+    return codes, [(a - b) / code for a, b, code in zip(zero, coded, codes)]
+
+
+def step_run(work):
+    with session(header(temp=TRIM_TEMP, vdd=TRIM_VDD), work / "trim") as at_trim:
+        codes, at_trim_step = shifts(at_trim)
+        at_trim.confirm()
+    with session(header(), work / "corner") as at_corner:
+        corner_codes, corner_step = shifts(at_corner)
+        at_corner.confirm()
+    for n in range(AMPLIFIERS):
+        print(f"step_at_trim_mv = {at_trim_step[n]:.3f}")
+        print(f"step_at_corner_mv = {corner_step[n]:.3f}")
+        if corner_codes[n] == codes[n]:
+            print(f"step_ratio = {corner_step[n] / at_trim_step[n]:.3f}")
+    print_cost(at_trim, at_corner)
+
+
 def bisect_near(compare, codes, centres):
     try:
         return bisect(compare, codes, [c - NEAR_MV for c in centres], [c + NEAR_MV for c in centres], NEAR_STEPS)
@@ -64,6 +98,9 @@ def main():
     work = Path(os.environ["SIGNOFF_DIR"])
     if os.environ.get("OFFSET_HISTORY"):
         history(work)
+        return
+    if os.environ.get("OFFSET_STEP"):
+        step_run(work)
         return
     step_mv = design_parameter("sa_trim_step") * 1000
 

@@ -8,6 +8,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import column  # noqa: E402
+import offset  # noqa: E402
 import read_slice  # noqa: E402
 from trim import CycleSession, TrimError, find_codes  # noqa: E402
 
@@ -194,3 +195,27 @@ def test_cycle_moves_only_after_the_pause():
     assert min(times) > pause and max(times) > cycles.time - 1e-12
     moved = [line for line in later if line.startswith("alter @vtp0") or line.startswith("alter @vtn0")]
     assert all(len(line.split("[ ")[1].split(" ]")[0].split()) == 6 for line in moved)   # ramp, point past the pause
+
+
+# TRIM STEP RUN
+
+class LinearAmplifiers:
+    def __init__(self, offsets_mv, steps_mv):
+        self.offsets_mv = offsets_mv
+        self.steps_mv = steps_mv
+
+    def __call__(self, diffs_mv, codes):
+        return [1 if diff > offset - code * step else 0
+                for diff, offset, code, step in zip(diffs_mv, self.offsets_mv, codes, self.steps_mv)]
+
+
+def test_step_run_shifts_both_signs():
+    codes, steps = offset.shifts(LinearAmplifiers([7.4, -11.2, 0.3, -20.9], [3.4, 1.1, 6.9, 2.0]))
+    assert codes == [8, -8, 8, -8]
+    assert steps == pytest.approx([3.4, 1.1, 6.9, 2.0], abs=0.06)
+
+
+def test_step_run_reaches_a_fast_corner_shift():
+    # 8 codes of 6.9 mV move a flip point at +10 mV to -45 mV, past the untrimmed range
+    codes, steps = offset.shifts(LinearAmplifiers([10.0, -10.0, 0.0, 0.0], [6.9, 6.9, 6.9, 6.9]))
+    assert steps == pytest.approx([6.9] * 4, abs=0.06)
