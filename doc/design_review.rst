@@ -86,12 +86,12 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - The trim step does not track the corners. Measured as the same die's step at the corner over its step at its own process, 25 C and 0.6 V (k), on one amplifier with its read loads (schematic, nominal die and seeds 1 to 6, codes 4 and 8), the 1 um NMOS unit gives 0.51 to 0.66 at ss_cold, 1.43 to 1.47 at ff_hot, 0.60 to 0.68 at sf_cold and 1.03 to 1.10 at fs_hot. The first cut quoted 0.3 and 2.0 because it divided by the tt step. The internal nodes fall to a few mV within 2 ns of SAE_INT, and the latch then decides over 10 to 40 ns with both outputs near 0.2 V, where the input pair still acts and capacitance on the internal nodes no longer does.
      - serious
      - Four candidates were measured and eight more screened within the specification's structure (units on the internal nodes and on the outputs, either polarity, NMOS and PMOS together, lengths from 0.5 to 8 um, fixed banks up to four times larger). None reached 0.8 at ss_cold (best 0.72). An NMOS and PMOS unit on one line holds ff_hot at 1.27 but slows the decision at ss_cold by 2 to 8 ns, which the access time cannot take, so the 1 um NMOS unit is kept, inside the required 0.5 to 1.5 and outside the 0.8 to 1.2 target. The table is in the TRIM STEP section of ``design/design.spice``. The trim architecture did not change, so the plan was not reviewed again. The residual after trim is also kept down by mending R20, which had inflated it.
-     - ``offset_trimmed`` at five corners and its stretch row. The offset bench prints ``trim_step_mv`` and, from code 3 up, ``step_ratio`` (k of each amplifier against its own trim point) at every corner. In the CI run on commit edf8e3e (schematic) k was 0.30 to 0.89 at ss_cold (median 0.53, 14 amplifiers), 0.56 to 0.82 at sf_cold, 1.39 at ff_hot and 1.16 at fs_hot, so some ss_cold amplifiers fall below 0.5, while ``offset_trimmed`` was met at every corner (worst 6.42 mV at ff_hot). The target stays open (``trim-step-target`` in ``signoff/pending``).
+     - ``offset_trimmed`` at five corners and its stretch row. The offset bench prints ``trim_step_mv`` and, from code 3 up, ``step_ratio`` (k of each amplifier against its own trim point) at every corner. In the CI run on commit edf8e3e (schematic) k was 0.30 to 0.89 at ss_cold (median 0.53, 14 amplifiers), 0.56 to 0.82 at sf_cold, 1.39 at ff_hot and 1.16 at fs_hot, while ``offset_trimmed`` was met at every corner (worst 6.42 mV at ff_hot). Those ratios rest on shifts of a few search bins. ``make trim-sweep`` measures the shift of 8 codes in 0.31 mV bins on 10 dies (schematic): k was 0.49 to 0.91 at ss_cold, 1.32 to 1.49 at ff_hot, 0.63 to 0.71 at sf_cold and 0.99 to 1.09 at fs_hot, so one amplifier of forty at ss_cold sits just under 0.5. The target stays open (``trim-step-target`` in ``signoff/pending``).
    * - R16
      - At ss_cold the output latch took about 17 ns from the amplifier's decision to Q, the read that drives Q low crossing three slow stages, and the access time was 39.13 ns against 40 ns.
      - serious
-     - Q is NOR(q_b, outp_b), so a read of 0 pulls Q down straight from the isolation inverter, and a matching dummy keeps both sides loaded alike. The isolation inverters, which are all the amplifier outputs see, are unchanged.
-     - ``access_time`` at ss_cold: 29.45 ns in the CI run on commit edf8e3e (schematic core). On the extracted core of the second compact drawing the same deck gave 39.85 to 49.15 ns, so the macro still simulates the core's schematic (``sa_core-in-macro`` in ``signoff/pending``).
+     - Q is NOT(outp_b + q_b*outn). A read of 1 raises Q straight from the amplifier's outn and a read of 0 pulls it down from the isolation inverter, so neither waits for the latch to flip, and in the hold state Q is the inverse of q_b. A dummy gate on outp keeps both outputs loaded alike. The first fix, Q = NOR(q_b, outp_b), had mended the read of 0 only.
+     - ``access_time`` at ss_cold: 19.38 ns with the read of 1 at 16.85 ns (``signoff sim signoff/bhatrimsense.toml access --corner ss_cold``, schematic core), from 29.45 ns in the CI run on commit edf8e3e. On the extracted core of the second compact drawing the same deck gave 31.87 to 39.37 ns, from 39.85 to 49.15 ns (``doc/failures/output-latch-decision-to-q.md``).
    * - R17
      - The wordline fell about 16 ns after SAE_INT at ss_cold, so the selected bitline and amplifier input kept discharging while the amplifier decided.
      - minor

@@ -61,3 +61,15 @@ The core's own bench (`benches/core_offset.py`) runs the same cycles. On the sch
 ## What remains
 
 The benches are still about 1.5 times (offset) and 2 times (column) over their budget. Most of the cost is the 2.5 ms a Newton iteration of the slice, whose control block and bits 1 to 3 are mostly static in test mode, and about 4.4 iterations a time point. The column bench also starts three ngspice sessions a sample and still needs 3 to 7 trials. The next steps are fewer devices in the read slice where a load can stand in for them without moving the offset, and fewer ngspice sessions and trials in the column bench.
+
+## Cost floor of the locked sample counts
+
+The rows fix the work: 260 offset samples (100 at tt, 40 at four corners), 150 column samples and six checkerboard runs of 128 cycles. From the statistics above, on this machine:
+
+| Bench | Work | Cost of a unit | CPU-minutes |
+|---|---|---|---|
+| checkerboard | 6 runs of 128 cycles, about 117 points a cycle | 4.5 iterations a point, 12.6 ms an iteration (2,332 kit MOS) | about 85 |
+| offset | 260 samples of about 24 comparisons | about 0.7 CPU-s a comparison (65 points, 4.5 iterations, 2.5 ms) | about 75 |
+| column | 150 samples of about 20 comparisons and 6 write-then-read trials | 0.7 CPU-s a comparison, about 4 CPU-s a trial | about 95 |
+
+That is about 255 CPU-minutes before the small decks, the core and the faults, against 180. Device evaluation of the kit's compiled PSP model is about 85% of the time, and ngspice evaluates every device at every iteration. Two further cuts were tried on one tt sample of the offset slice (8 comparisons, by hand): moving the SAE fall and the test pins to the pause itself removed 28% of the time points but only 4% of the iterations, and changed one decision close to its flip point, so it was not taken; KLU against the default solver changed nothing (the default of this ngspice is already KLU). Merging the two bracket checks of a bisection into one comparison would save less than one comparison a sample, because most bisections see both decisions. Reaching 180 CPU-minutes needs fewer device evaluations per comparison or per cycle than these decks can give without moving a figure.
