@@ -72,4 +72,4 @@ The rows fix the work: 260 offset samples (100 at tt, 40 at four corners), 150 c
 | offset | 260 samples of about 24 comparisons | about 0.7 CPU-s a comparison (65 points, 4.5 iterations, 2.5 ms) | about 75 |
 | column | 150 samples of about 20 comparisons and 6 write-then-read trials | 0.7 CPU-s a comparison, about 4 CPU-s a trial | about 95 |
 
-That is about 255 CPU-minutes before the small decks, the core and the faults, against 180. Device evaluation of the kit's compiled PSP model is about 85% of the time, and ngspice evaluates every device at every iteration. Two further cuts were tried on one tt sample of the offset slice (8 comparisons, by hand): moving the SAE fall and the test pins to the pause itself removed 28% of the time points but only 4% of the iterations, and changed one decision close to its flip point, so it was not taken; `.option klu` in place of the default Sparse 1.3 solver saved 3.5% of the user time on that slice, and took 984 CPU-s against 966 for the whole checkerboard deck at ss_cold (the same split, 50.10 mV), whose source-stepping operating point then failed and fell back to the transient one, so the default solver stays. Merging the two bracket checks of a bisection into one comparison would save less than one comparison a sample, because most bisections see both decisions. Reaching 180 CPU-minutes needs fewer device evaluations per comparison or per cycle than these decks can give without moving a figure.
+That is about 255 CPU-minutes before the small decks, the core and the faults, against 180. Device evaluation of the kit's compiled PSP model is about 85% of the time, and ngspice evaluates every device at every iteration. Two further cuts were tried on one tt sample of the offset slice (8 comparisons, by hand): moving the SAE fall and the test pins to the pause itself removed 28% of the time points but only 4% of the iterations, and changed one decision close to its flip point, so it was not taken; `.option klu` in place of the default Sparse 1.3 solver saved 3.5% of the user time on that slice, and took 984 CPU-s against 966 for the whole checkerboard deck at ss_cold (split 50.10 mV against 50.12 mV), whose source-stepping operating point then failed and fell back to the transient one, so the default solver stays. Merging the two bracket checks of a bisection into one comparison would save less than one comparison a sample, because most bisections see both decisions. Reaching 180 CPU-minutes needs fewer device evaluations per comparison or per cycle than these decks can give without moving a figure.
