@@ -57,13 +57,29 @@ MIRRORED = ("xp", "inp", "tp", "cp0", "cp1", "cp2", "cp3", "sp0", "sp1", "sp2", 
 SPLIT_MIN_HALF = 0.5    # um; narrower devices stay whole
 MATCHED_PAIRS = (("inp", "inn"), ("xp", "xn"), ("outp", "outn"))
 # Track stacks of the pairs whose terminals interleave, on the centroid tier
-# and in a body. The tail lies between the inputs, so that its swing at
-# sense enable couples equally into both. On the centroid tier each stack
-# lies between VSS shields, because without them xn of one amplifier faced
-# xp of the next over its whole span and gave the core a systematic offset.
-CENTROID_STACK = (("shield", None, "xp", None, "inp", "tail", "inn", None, "xn", None, "shield"),
+# and in a body. On the centroid tier each stack lies between VSS shields,
+# because without them xn of one amplifier faced xp of the next over its
+# whole span and gave the core a systematic offset. The tail lies in the
+# middle, so that its swing at sense enable couples equally into both sides,
+# and the inputs take the rows next to the shields, with two empty rows
+# between each input and its internal node. The tail falls by some 0.4 V as
+# the amplifier fires, and with the inputs beside it (about 13 fF each) it
+# pulled them down and cost several ns of access time at ss_cold. Beside the
+# internal nodes it falls with them.
+CENTROID_STACK = (("shield", "inp", None, None, "xp", None, "tail", None, "xn", None, None, "inn",
+                   "shield"),
                   (("xp", "xn"), ("inp", "inn")))
 BODY_STACK = ((None, "outp", None, "outn", None), (("outp", "outn"),))
+# Sense enable spans both bodies of a tier and swings fully on every read, so
+# in the body channels its track keeps an empty row on either side. On the
+# centroid tier it keeps the row next to the tail gates instead.
+ISOLATED = ("sae_int",)
+# In a body the shared row of the internal nodes keeps an empty row above
+# it, so the inputs' row does not run beside it.
+SPACED_PAIRS = ("xp",)
+# The gate stub of an input half runs up beside the stub of its own source
+# (the tail) over the whole centroid channel, so it is moved this far out.
+INPUT_GATE_OFFSET = 0.6     # um
 SIDE = re.compile(r"^(in|t|out|x|c|s)([pn])(\d*)$")
 
 
@@ -222,7 +238,7 @@ def drawable(w):
 
 
 def footprint(device):
-    return active_width(device) + FOOT_EXTRA + GAP
+    return active_width(device) + FOOT_EXTRA + device.get("gate_offset", 0.0) + GAP
 
 
 def active_width(device):
@@ -298,7 +314,7 @@ class Drawing:
 
         # gate contact above the active, its Metal1 out to the gate lane
         g = width / 2
-        lane = width + LANE
+        lane = width + LANE + piece.get("gate_offset", 0.0)
         pad = max(l, 0.3)
         y_gate = height + GATE_GAP + 0.15
         x1, y1 = at(g - l / 2, height - 0.05)
@@ -366,10 +382,11 @@ class Drawing:
             if a in spans and b in spans and a not in in_blocks and b not in in_blocks:
                 (low_a, high_a), (low_b, high_b) = spans[a], spans[b]
                 if high_a + 0.7 < low_b or high_b + 0.7 < low_a:
-                    paired.append(([spans[a], spans[b]], [(a, b)]))
-        in_pairs = {net for _, (names,) in paired for net in names}
-        single = [([spans[net]], [net]) for net in sorted(spans, key=lambda n: (spans[n], n))
-                  if net not in in_blocks and net not in in_pairs]
+                    spaced = a.rsplit(".", 1)[-1] in SPACED_PAIRS
+                    paired.append(([spans[a], spans[b]], [(a, b), None] if spaced else [(a, b)]))
+        in_pairs = {net for _, (names, *_) in paired for net in names}
+        single = [([spans[net]], [None, net, None] if net in ISOLATED and net not in first else [net])
+                  for net in sorted(spans, key=lambda n: (spans[n], n)) if net not in in_blocks and net not in in_pairs]
 
         # Left-edge packing. The nets named first and then the matched nets
         # take the rows next to the devices, so that their stubs stay short.
@@ -723,6 +740,7 @@ def centroid_slot(pieces, second):
         first, other = sorted(pairs, key=lambda p: p["nets"][1] != "inp")
         if second:
             first, other = other, first
+        first, other = (dict(p, gate_offset=INPUT_GATE_OFFSET) for p in (first, other))
         rows = [[first] + tail, [other]]
     else:
         rows = [[dict(p, w=p["w"] / 2)] for p in tail for top in (False, True)]
