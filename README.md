@@ -2,7 +2,7 @@
 
 bhatrimsense is a 64-word by 4-bit SRAM hard macro (16 by 16 six-transistor cells) in IHP SG13G2, built from sg13_lv MOS only. It holds data for an always-on accelerator in near-threshold retention, from 0.55 to 0.66 V over 0 to 85 C. Its main figure is the trimmed offset of its sense amplifiers. Each bit is read by a StrongARM latch whose inputs are precharged to VPRE, 80 mV below VDD, with an input pair sized against its enable tail, and each amplifier is trimmed by a sign bit and four binary-weighted MOS-gate capacitors set from static pins. The trim code is found once, at 25 C and 0.6 V, by a production routine that forces a differential through test pins.
 
-Every block is a hand-written transistor netlist. The four amplifiers with their trim (sa_core) are also drawn, by a klayout.db script, and signed off alone on their extraction. The macro benches still simulate the core's schematic with the other blocks' estimated wire loads, because the drawn core carries too much wire on its internal nodes for the access time and the read energy (see the drawn core below).
+Every block is a hand-written transistor netlist. The four amplifiers with their trim (sa_core) are also drawn, by a klayout.db script, and signed off alone on their extraction. The macro benches still simulate the core's schematic with the other blocks' estimated wire loads: with the drawn core the access time is met, but the read energy is over its limit and the trim search at ss_cold stopped on one die (see the drawn core below).
 
 ## Block diagram
 
@@ -113,7 +113,7 @@ No input had to be held after the CLK fall in these runs, so the rule above leav
 
 ## Operation
 
-In a read, CLK rises and the control block releases the precharge (PRE_N high). WLEN follows PRE_N, so no wordline opens onto a bitline that is still precharging. The cell splits its pair, and the split reaches the amplifier inputs through the column mux. SAE then raises SAE_INT, which fires the four amplifiers and ends WLEN, so the split stops growing while the amplifiers decide. A latch in the control block, set by SAE_INT and cleared when the access ends, keeps WLEN low for the rest of the access however early SAE falls. An identical inverter on each amplifier output feeds a NOR SR latch, which holds Q through the amplifier reset, the precharge and later writes; Q is the NOR of the latch and the isolation inverter, so a read of 0 reaches Q without waiting for the latch to flip. When CLK falls, PRE_N falls only after WLEN and WDEN are low. In a write, SAE_INT is held low and WDEN pulls the bitline chosen by D to ground through the mux.
+In a read, CLK rises and the control block releases the precharge (PRE_N high). WLEN follows PRE_N, so no wordline opens onto a bitline that is still precharging. The cell splits its pair, and the split reaches the amplifier inputs through the column mux. SAE then raises SAE_INT, which fires the four amplifiers and ends WLEN, so the split stops growing while the amplifiers decide. A latch in the control block, set by SAE_INT and cleared when the access ends, keeps WLEN low for the rest of the access however early SAE falls. An identical inverter on each amplifier output feeds a NOR SR latch, which holds Q through the amplifier reset, the precharge and later writes. Q is NOT(outp_b + q_b·outn): a read of 1 raises Q straight from the amplifier's outn and a read of 0 pulls it down from the isolation inverter, so neither waits for the latch to flip. When CLK falls, PRE_N falls only after WLEN and WDEN are low. In a write, SAE_INT is held low and WDEN pulls the bitline chosen by D to ground through the mux.
 
 In test mode (TM high) the wordlines and all precharge are held off, the mux of the column chosen by A1..A0 stays on, and TPn and TNn drive amplifier n's inputs through gates sized as the mux gates. The amplifier then sees the input load, kickback path, output load and SAE_INT buffer of a read.
 
@@ -127,7 +127,7 @@ A comparison counts only when each amplifier has parted its outputs to the rails
 
 `design/design.spice` holds DVPRE, the input pair size and alpha = WIN/WEN with their reasons. DVPRE is 80 mV, under the ss_cold ceiling of about 90 mV set by the PMOS threshold, because the mux and precharge conduct with VSG = VPRE only. Alpha is 2, since at 8 the latch did not regenerate at ss_cold (see `doc/failures/`). The precharge is sized for a 100 ns CLK-low phase at ss_cold.
 
-The trim unit is a 1 um NMOS gate on each internal node, switched by its channel. Twelve units and banks were compared by k, the step at a corner over the same die's step at its own process, 25 C and 0.6 V (table in the design file). None reached 0.8 at ss_cold, because the internal nodes have fallen within 2 ns of SAE_INT and the latch decides afterwards, where capacitance on those nodes no longer acts. The kept unit gives k of 0.51 to 0.66 at ss_cold and 1.43 to 1.47 at ff_hot (schematic, seven dies), and its first step is 3.5 mV at tt.
+The trim unit is a 1 um NMOS gate on each internal node, switched by its channel. Twelve units and banks were compared by k, the step at a corner over the same die's step at its own process, 25 C and 0.6 V (table in the design file). None reached 0.8 at ss_cold, because the internal nodes have fallen within 2 ns of SAE_INT and the latch decides afterwards, where capacitance on those nodes no longer acts. The kept unit gives k of 0.51 to 0.66 at ss_cold and 1.43 to 1.47 at ff_hot (schematic, seven dies), and its first step is 3.5 mV at tt. Over codes 0 and plus and minus 8 on 10 dies (`make trim-sweep`, schematic) k was 0.49 to 0.91 at ss_cold, 1.32 to 1.49 at ff_hot, 0.63 to 0.71 at sf_cold and 0.99 to 1.09 at fs_hot: one amplifier of forty at ss_cold is just under the 0.5 required, and only fs_hot is within the 0.8 to 1.2 aimed at (`doc/failures/trim-step-corner-drift.md`).
 
 ## The drawn core
 
@@ -151,7 +151,7 @@ The tests, which CI runs: generated files checked against their generators, the 
 
     make ci
 
-Outside CI, `make history` measures the untrimmed offset after Q held 1 and after it held 0 (on 10 dies of the schematic the two differ by at most 0.08 mV at tt and by up to 1.5 mV at ss_cold), and `make crossings` runs the shortest benches at the crossings of the specification's ranges (results in `doc/crossings.md`). `make hold` walks the inputs toward the CLK fall (see the port timing). `make lock` refreshes the project's copy of the locked rows from the shared lock.
+Outside CI, `make history` measures the untrimmed offset after Q held 1 and after it held 0 (on 10 dies of the schematic the two differ by at most 0.08 mV at tt and by up to 1.5 mV at ss_cold), and `make crossings` runs the shortest benches at the crossings of the specification's ranges (results in `doc/crossings.md`). `make hold` walks the inputs toward the CLK fall (see the port timing), and `make trim-sweep` measures the trim step of codes 0 and plus and minus 8 at the four process corners against the same die at 25 C and 0.6 V (10 dies each). `make lock` refreshes the project's copy of the locked rows from the shared lock.
 
 ## Repository
 
