@@ -2,9 +2,9 @@ PYTHON ?= python3
 PIP := $(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check --root-user-action=ignore
 CONFIG := signoff/bhatrimsense.toml
 CONFIGS := signoff/sa_core.toml $(CONFIG)
-GENERATED := macro/array.spice benches/checkerboard.sp benches/access.sp benches/energy.sp benches/wordline.sp benches/hold.sp
+GENERATED := macro/array.spice benches/checkerboard.sp benches/access.sp benches/energy.sp benches/wordline.sp benches/hold.sp benches/setup.sp
 
-.PHONY: all setup generate check-generated test layout kit-rules checkerboard signoff ci history trim-sweep hold crossings lock
+.PHONY: all setup generate check-generated test layout kit-rules checkerboard signoff ci history trim-sweep hold setup-time crossings lock
 
 all: generate layout
 
@@ -19,7 +19,7 @@ setup:
 macro/array.spice: macro/make_array.py
 	$(PYTHON) macro/make_array.py $@
 
-benches/checkerboard.sp benches/access.sp benches/energy.sp benches/wordline.sp benches/hold.sp: benches/make_decks.py
+benches/checkerboard.sp benches/access.sp benches/energy.sp benches/wordline.sp benches/hold.sp benches/setup.sp: benches/make_decks.py
 	$(PYTHON) benches/make_decks.py
 
 generate: $(GENERATED)
@@ -70,6 +70,11 @@ trim-sweep: generate layout
 # The hold time of A, D, WE and CE after the CLK fall, at the slow corner.
 hold: generate layout
 	signoff sim $(CONFIG) hold --corner ss_cold
+
+# The setup time of A, D, WE and CE before the CLK rise, at both process ends.
+setup-time: generate layout
+	signoff sim $(CONFIG) setup --corner ss_cold
+	signoff sim $(CONFIG) setup --corner ff_hot
 
 # Each block's shortest benches at the crossings of the specification's
 # ranges: slow and cold at the high supply, fast and hot at the low supply,

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Types out the whole-macro testbenches (checkerboard, access, energy, wordline)."""
+"""Types out the whole-macro testbenches (checkerboard, access, energy, wordline, hold, setup)."""
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
@@ -373,6 +373,50 @@ def wordline():
     return "\n".join(lines)
 
 
+# WRITE WALKS
+# The hold and setup decks write word 5 with 1111 into an array of zeros while
+# one input at a time sits at its other value (word 58, data 0000, WE or CE low).
+WALK_WORD = 5
+WALK_MOVES = {"a": [f"a{i}" for i in range(6)], "d": [f"d{b}" for b in range(4)], "we": ["we"], "ce": ["ce"]}
+WALK_WRITTEN = {**address_bits(WALK_WORD), **{f"d{b}": 1 for b in range(4)}, "we": 1, "ce": 1}
+WALK_OTHER = {**address_bits(WALK_WORD ^ 0b111111), **{f"d{b}": 0 for b in range(4)}, "we": 0, "ce": 0}
+
+
+def walked_pins(first, second, when):
+    """Each input pin from its first value to its second at when(name), through a kit buffer."""
+    lines = []
+    for name, pins_moved in WALK_MOVES.items():
+        for pin in pins_moved:
+            before, after = level(first[pin]), level(second[pin])
+            lines += [f"v{pin} {pin}_raw 0 pwl(0 {before} {{{when(name)}}} {before} {{{when(name)}+{EDGE}}} {after})",
+                      f"xbuf_{pin} {pin} {pin}_raw vddb 0 sg13g2_buf_1"]
+    for n in range(4):
+        lines += [f"rtp{n} test_raw tp{n} 10k", f"rtn{n} test_raw tn{n} 10k"]
+        lines += [f"rtrim{n}_{bit} trim_raw trim{n}_{bit} 10k" for bit in (4, 3, 2, 1, 0)]
+    return lines
+
+
+def walk_run(tran):
+    """Power-up, the transient and the saved cells, up to the control block."""
+    cells = [f"xdut.xarray.xcell_{row}_{column}" for row in range(ROWS) for column in range(ROWS)]
+    return ["", power_up(lambda row, column: "0"), "vperiod period_node 0 {tper}", "", tran,
+            ".save v(clk) v(vdd) v(period_node) v(a0) v(d0) v(we) v(ce)",
+            *[".save " + " ".join(f"v({cell}.q)" for cell in cells[row * ROWS:(row + 1) * ROWS])
+              for row in range(ROWS)],
+            ".control"]
+
+
+def walk_errors():
+    """Counts the cells that do not hold what the write left in them."""
+    targets = {(WALK_WORD >> 2, 4 * b + (WALK_WORD & 3)) for b in range(4)}
+    lines = ["let half = v(vdd)[0]/2", "let last = length(time)-1", "let errors = 0"]
+    for row, column in ((r, c) for r in range(ROWS) for c in range(ROWS)):
+        cell = f"xdut.xarray.xcell_{row}_{column}.q"
+        test = "lt" if (row, column) in targets else "gt"
+        lines.append(f"let errors = errors + (v({cell})[$&last] {test} half)")
+    return lines
+
+
 def hold():
     """A write whose inputs move near the CLK fall, each input walked toward it.
 
@@ -384,12 +428,9 @@ def hold():
     hold time of an input is the pin delay after CLK of its last passing trial.
     """
     start = START
-    word, other = 5, 5 ^ 0b111111
     fall = start + T_HIGH
-    targets = {(word >> 2, 4 * b + (word & 3)) for b in range(4)}
-    moves = {"a": [f"a{i}" for i in range(6)], "d": [f"d{b}" for b in range(4)], "we": ["we"], "ce": ["ce"]}
     lines = ["bhatrimsense hold: inputs of a write walked toward the CLK fall",
-             PERIOD, ".param " + " ".join(f"delta_{name}=1" for name in moves),
+             PERIOD, ".param " + " ".join(f"delta_{name}=1" for name in WALK_MOVES),
              f".param tfall={{{fall:.6g}*tper}}", HEADER, INSTANCE, STATIC, LOADS,
              "* DIGITAL PINS",
              "* Each input holds its write value until tfall plus its own delay.",
@@ -397,34 +438,13 @@ def hold():
              "xbuf_clk clk clk_raw vddb 0 sg13g2_buf_4",
              "vsae sae_raw 0 0",
              "xbuf_sae sae sae_raw vddb 0 sg13g2_buf_1"]
-    written = {**address_bits(word), **{f"d{b}": 1 for b in range(4)}, "we": 1, "ce": 1}
-    moved = {**address_bits(other), **{f"d{b}": 0 for b in range(4)}, "we": 0, "ce": 0}
-    for name, pins_moved in moves.items():
-        for pin in pins_moved:
-            before, after = level(written[pin]), level(moved[pin])
-            when = f"tfall+delta_{name}"
-            lines += [f"v{pin} {pin}_raw 0 pwl(0 {before} {{{when}}} {before} {{{when}+{EDGE}}} {after})",
-                      f"xbuf_{pin} {pin} {pin}_raw vddb 0 sg13g2_buf_1"]
-    for n in range(4):
-        lines += [f"rtp{n} test_raw tp{n} 10k", f"rtn{n} test_raw tn{n} 10k"]
-        lines += [f"rtrim{n}_{bit} trim_raw trim{n}_{bit} 10k" for bit in (4, 3, 2, 1, 0)]
-    cells = [f"xdut.xarray.xcell_{row}_{column}" for row in range(ROWS) for column in range(ROWS)]
-    lines += ["", power_up(lambda row, column: "0"), "vperiod period_node 0 {tper}", "",
-              f".tran 1n {at(start + 1)} 0 {MAX_STEP}",
-              ".save v(clk) v(vdd) v(period_node) v(a0) v(d0) v(we) v(ce)",
-              *[".save " + " ".join(f"v({cell}.q)" for cell in cells[row * ROWS:(row + 1) * ROWS])
-                for row in range(ROWS)],
-              ".control"]
-    for name, pins_moved in moves.items():
+    lines += walked_pins(WALK_WRITTEN, WALK_OTHER, lambda name: f"tfall+delta_{name}")
+    lines += walk_run(f".tran 1n {at(start + 1)} 0 {MAX_STEP}")
+    for name, pins_moved in WALK_MOVES.items():
         lines += [f"* WALK OF {name.upper()}",
                   "set failed = 0", "set delta = 6e-9", "set passes = 0", "set hold_ns = 0",
                   "repeat 19", "if $failed eq 0",
-                  f"alterparam delta_{name} = $delta", "reset", "run",
-                  "let half = v(vdd)[0]/2", "let last = length(time)-1", "let errors = 0"]
-        for row, column in ((r, c) for r in range(ROWS) for c in range(ROWS)):
-            cell = f"xdut.xarray.xcell_{row}_{column}.q"
-            test = "lt" if (row, column) in targets else "gt"
-            lines.append(f"let errors = errors + (v({cell})[$&last] {test} half)")
+                  f"alterparam delta_{name} = $delta", "reset", "run", *walk_errors()]
         lines += ["meas tran clk_fall when v(clk)=$&half fall=1",
                   f"meas tran pin_move when v({pins_moved[0]})=$&half cross=1 td=1n",
                   "let pin_ns = 1e9*(pin_move - clk_fall)", "let source_ns = 1e9*$delta",
@@ -441,9 +461,63 @@ def hold():
     return "\n".join(lines)
 
 
+def setup():
+    """A write whose inputs arrive late, each input walked past the CLK rise.
+
+    Word 5 is written with 1111 into an array of zeros. One input at a time
+    comes from its earlier value (word 58, data 0000, WE or CE low) at the CLK
+    rise minus a lead that the walk brings down from 1/9 of a period in steps
+    of 1/45 (20 ns and 4 ns at 0.55 V), until a trial fails or the input
+    arrives 68/180 of a period after CLK. The other inputs take their write
+    values 1 ns into the run. A trial passes when word 5 holds 1111 and every
+    other cell still holds 0 at the end of the CLK-low phase. The setup time
+    of an input is the pin lead before CLK of its last passing trial.
+    """
+    lines = ["bhatrimsense setup: inputs of a write walked past the CLK rise",
+             PERIOD, ".param " + " ".join(f"lead_{name}=1" for name in WALK_MOVES),
+             f".param trise={{{START}*tper+20n}}   $ room for the longest lead",
+             f".param tfall={{trise+{T_HIGH:.6g}*tper}}", HEADER, INSTANCE, STATIC, LOADS,
+             "* DIGITAL PINS",
+             "* Each input takes its write value at trise minus its own lead, in periods.",
+             "* A lead of 1, the value when the input is not walked, moves it 1 ns into",
+             "* the run.",
+             f"vclk clk_raw 0 pwl(0 0 {{trise}} 0 {{trise+{EDGE}}} {{vdd}} {{tfall}} {{vdd}} {{tfall+{EDGE}}} 0)",
+             "xbuf_clk clk clk_raw vddb 0 sg13g2_buf_4",
+             "vsae sae_raw 0 0",
+             "xbuf_sae sae sae_raw vddb 0 sg13g2_buf_1"]
+    lines += walked_pins(WALK_OTHER, WALK_WRITTEN, lambda name: f"max(trise-lead_{name}*tper,1n)")
+    lines += walk_run(".tran 1n {trise+tper} 0 " + MAX_STEP)
+    for name, pins_moved in WALK_MOVES.items():
+        lines += [f"* WALK OF {name.upper()}",
+                  "set failed = 0", "set lead = 0.111111", "set passes = 0", "set setup_ns = 0",
+                  "repeat 23", "if $failed eq 0",
+                  f"alterparam lead_{name} = $lead", "reset", "run", *walk_errors()]
+        lines += ["meas tran clk_rise when v(clk)=$&half rise=1",
+                  f"meas tran pin_move when v({pins_moved[0]})=$&half cross=1 td=5n",
+                  "let pin_ns = 1e9*(clk_rise - pin_move)",
+                  f'echo "walk of {name}: source $lead periods, pin $&pin_ns ns before CLK, $&errors cells wrong"',
+                  "if errors gt 0", "set failed = 1", "else",
+                  "set setup_ns = $&pin_ns", "let passed = $passes + 1", "set passes = $&passed", "end",
+                  "let next = $lead - 0.0222222", "set lead = $&next",
+                  "end", "end",
+                  f"alterparam lead_{name} = 1", "reset",
+                  f'echo "setup_{name}_passes = $passes"',
+                  "if $passes gt 0", f'echo "setup_{name}_ns = $setup_ns"', "end",
+                  f'echo "setup_{name}_failed = $failed"']
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def write(name, deck):
+    """Writes a deck with a note under its title line that it is generated."""
+    title, rest = deck.split("\n", 1)
+    (HERE / name).write_text(f"{title}\n* Generated by benches/make_decks.py; edit the script, not this file.\n{rest}")
+
+
 if __name__ == "__main__":
-    (HERE / "checkerboard.sp").write_text(checkerboard())
-    (HERE / "access.sp").write_text(access())
-    (HERE / "energy.sp").write_text(energy())
-    (HERE / "wordline.sp").write_text(wordline())
-    (HERE / "hold.sp").write_text(hold())
+    write("checkerboard.sp", checkerboard())
+    write("access.sp", access())
+    write("energy.sp", energy())
+    write("wordline.sp", wordline())
+    write("hold.sp", hold())
+    write("setup.sp", setup())

@@ -109,7 +109,18 @@ The hold bench (`make hold`) writes word 5 while one input at a time moves at a 
 | WE | 30.5 ns before | none on the walk | 24.0 ns before | 26.0 ns before |
 | CE | 28.8 ns before | none on the walk | 23.9 ns before | 25.9 ns before |
 
-No input had to be held after the CLK fall in these runs, so the rule above leaves the whole wordline fall as margin. At ff_hot the address and data have no margin before the fall, within the walk's 2 ns resolution. The setup time before CLK rises is not measured yet.
+No input had to be held after the CLK fall in these runs, so the rule above leaves the whole wordline fall as margin. At ff_hot the address and data have no margin before the fall, within the walk's 2 ns resolution.
+
+The setup bench (`make setup-time`) writes word 5 with 1111 into an array of zeros while one input at a time keeps its earlier value (word 58, data 0000, WE or CE low) until a time that it walks from 1/9 of a period before the CLK rise to 68/180 of a period after it, in steps of 1/45 of a period (4 ns at ss_cold, 1.33 ns at ff_hot), and then checks every cell at the end of the CLK-low phase. The table gives the last change that still left the array right and the first that did not, between the pins at VDD/2 (schematic, `signoff sim signoff/bhatrimsense.toml setup --corner ss_cold` and `--corner ff_hot`, one run each).
+
+| Input | ss_cold, last pass | ss_cold, first fail | ff_hot, last pass | ff_hot, first fail |
+|---|---|---|---|---|
+| A5..A0 (from word 58) | 30.8 ns after CLK rises | 34.9 ns after | 1.3 ns after | 2.6 ns after |
+| D3..D0 | 66.6 ns after | none on the walk | 22.6 ns after | none on the walk |
+| WE | 50.6 ns after | 54.6 ns after | 22.6 ns after | none on the walk |
+| CE | 47.7 ns after | 51.7 ns after | 22.8 ns after | none on the walk |
+
+Every input could still arrive after the CLK rise in these runs, so the rule above holds with margin. The address at ff_hot has the least, because the wordline opens within a few ns of CLK there.
 
 ## Operation
 
@@ -131,9 +142,9 @@ The trim unit is a 1 um NMOS gate on each internal node, switched by its channel
 
 ## The drawn core
 
-`layout/sa_core.py` draws sa_core from the cell netlists with the kit's PCells (`make layout`, into `build/`). The input pair and tail of each amplifier are split into halves on a centroid tier in the order A B C D D C B A between end dummies. That tier has an NMOS row on each side of its channel: one input's half and the tail's half lie in the lower row and the other input's half above them, and the second half of each amplifier swaps the rows and is drawn mirrored, so the tier is symmetric with p and n exchanged. The other devices on each amplifier's own nodes sit whole in a body just above or below that tier, and the trim decode takes the two outer tiers. Substrate ties stand every 8 um. On the centroid tier each amplifier's tracks form one stack between VSS shields, with the tail between the inputs, and in a body the p and n nets are mirror images about a central lane. The core measures 96.22 by 119.78 um (11,525 um2). `signoff run signoff/sa_core.toml` passes DRC, LVS, extraction (capacitance only), both planted faults, the locked row on the core's offset sigma (3.27 mV against 12 mV) and a project row on its mean, the systematic offset (-0.42 mV, at most one trim step), both on the extraction at tt over 50 samples. `layout/kit_rules.py` measures LU.b and the wide-metal spacing rules on the GDS (`make kit-rules`, no violations).
+`layout/sa_core.py` draws sa_core from the cell netlists with the kit's PCells (`make layout`, into `build/`). The input pair and tail of each amplifier are split into halves on a centroid tier in the order A B C D D C B A between end dummies. That tier has an NMOS row on each side of its channel: one input's half and the tail's half lie in the lower row and the other input's half above them, and the second half of each amplifier swaps the rows and is drawn mirrored, so the tier is symmetric with p and n exchanged. The other devices on each amplifier's own nodes sit whole in a body just above or below that tier, and the trim decode takes the two outer tiers. Substrate ties stand every 8 um. On the centroid tier each amplifier's tracks form one stack between VSS shields, with the inputs next to the shields and the tail between the internal nodes, which fall with it. In a body the p and n nets are mirror images about a central lane, with an empty row beside the internal nodes and on either side of SAE_INT. The core measures 101.02 by 127.28 um (12,858 um2). `signoff run signoff/sa_core.toml` passes DRC, LVS, extraction (capacitance only), both planted faults, the locked row on the core's offset sigma (2.65 mV against 12 mV) and a project row on its mean, the systematic offset (-1.43 mV, at most one trim step), both on the extraction at tt over 50 samples. `layout/kit_rules.py` measures LU.b and the wide-metal spacing rules on the GDS (`make kit-rules`, no violations).
 
-The extraction of that run puts 22.4 to 25.4 fF of wire on each internal node (xp and xn matched within 0.12 fF), 9.2 to 9.4 fF on each output and 62.9 fF on SAE_INT. With it in the macro benches (`signoff sim signoff/bhatrimsense.toml BENCH --corner C`, sa_core listed with its layout) the access time at ss_cold was 39.85 to 49.15 ns against the specification's 40 ns, read energy at tt 0.462 pJ against 0.4 pJ, and the trim step at tt 1.3 to 1.7 mV a code. Two earlier drawings and a larger SAE_INT driver did worse (`doc/failures/core-layout-internal-node-wiring.md`). The macro configuration therefore still simulates the core's schematic, and every macro figure below comes from the schematic. Getting the internal nodes near 10 fF needs each amplifier's own devices beside its centroid halves, which changes the plan's placement of the core.
+The extraction puts 21.6 to 24.7 fF of wire on each internal node (xp and xn matched within 0.15 fF), 9.9 to 10.3 fF on each output and 55.8 fF on SAE_INT. Each input has 4.0 fF to its tail, down from 13.3 fF on the previous drawing, where the tail track ran between the inputs and pulled them down as the amplifier fired (`doc/failures/core-layout-input-tail-coupling.md`). With this core in the macro benches (`signoff sim signoff/bhatrimsense.toml BENCH --corner C`, sa_core listed with its layout, one run each) the access time at ss_cold was 24.87 to 28.45 ns, within the specification's 40 ns and the 36 ns we aim at, but the read energy at tt was 0.464 pJ against 0.4 pJ, the trim step at tt 1.5 to 2.1 mV a code, and the offset bench at ss_cold stopped in the trim search on one of two samples. The earlier drawings did worse (`doc/failures/core-layout-internal-node-wiring.md`). The macro configuration therefore still simulates the core's schematic, and every macro figure above comes from the schematic. Getting the internal nodes near 10 fF needs each amplifier's own devices beside its centroid halves, which changes the plan's placement of the core.
 
 ![sa_core layout](doc/sa_core_layout.png)
 
@@ -151,7 +162,7 @@ The tests, which CI runs: generated files checked against their generators, the 
 
     make ci
 
-Outside CI, `make history` measures the untrimmed offset after Q held 1 and after it held 0 (on 10 dies of the schematic the two differ by at most 0.08 mV at tt and by up to 1.5 mV at ss_cold), and `make crossings` runs the shortest benches at the crossings of the specification's ranges (results in `doc/crossings.md`). `make hold` walks the inputs toward the CLK fall (see the port timing), and `make trim-sweep` measures the trim step of codes 0 and plus and minus 8 at the four process corners against the same die at 25 C and 0.6 V (10 dies each). `make lock` refreshes the project's copy of the locked rows from the shared lock.
+Outside CI, `make history` measures the untrimmed offset after Q held 1 and after it held 0 (on 10 dies of the schematic the two differ by at most 0.08 mV at tt and by up to 1.5 mV at ss_cold), and `make crossings` runs the shortest benches at the crossings of the specification's ranges (results in `doc/crossings.md`). `make hold` walks the inputs toward the CLK fall and `make setup-time` walks them past the CLK rise (see the port timing), and `make trim-sweep` measures the trim step of codes 0 and plus and minus 8 at the four process corners against the same die at 25 C and 0.6 V (10 dies each). `make lock` refreshes the project's copy of the locked rows from the shared lock.
 
 ## Repository
 
