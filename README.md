@@ -31,35 +31,35 @@ TRIM0..3[4:0] ---------------------------->| trim caps, test gates |
 
 ## Results
 
-Every figure here comes from one run of `.ci/run` (which runs `make ci`) on commit edf8e3e, in a clean clone with an empty HOME and nothing beside it, on an 8-core machine. The same run on commits ecb3405 and 1c6d72a, which changed only documents, the pending list and make targets outside CI, wrote the same tables. The CPU times below are those of the run on 1c6d72a, which took 40.0 minutes and 304.6 CPU-minutes. `signoff run signoff/sa_core.toml` ended SIGNOFF PASS and `signoff run signoff/bhatrimsense.toml` ended SIGNOFF OPEN, open only on model_agreement, whose model is not built yet. The macro's figures come from the schematic: every block, the core included, is its transistor netlist with estimated wire loads. Stretch rows gate nothing. The tables are the ones that run wrote.
+Every figure here comes from one run of `.ci/run` (which runs `make ci`) on commit 80866d5, in a clean clone with an empty HOME and nothing beside it, on an 8-core machine with nothing else running. It took 41.5 minutes and 316.0 CPU-minutes. Two more runs, on commit 53ef457 and again on 80866d5, each shared the machine with other simulations for part of their time; they wrote the same tables. `signoff run signoff/sa_core.toml` ended SIGNOFF PASS and `signoff run signoff/bhatrimsense.toml` ended SIGNOFF OPEN, open only on model_agreement, whose model is not built yet. The macro's figures come from the schematic: every block, the core included, is its transistor netlist with estimated wire loads. Stretch rows gate nothing. The tables are the ones that run wrote.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | checkerboard written to all 64 words and read back | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
 | inverse checkerboard written to all 64 words and read back | at most 0 | 0 | bits | tt inverse=1 | 0 | 0 | met on the schematic |
-| offset sigma before trim | at most 12 | 3.2091 | mV | tt, sigma of 100 samples | 3.2091 | 3.2091 | met on the schematic |
-| offset sigma before trim, stretch | at most 8 | 3.2091 | mV | tt, sigma of 100 samples | 3.2091 | 3.2091 | met on the schematic (stretch) |
-| offset magnitude after trim, code found at 25 C and 0.6 V | at most 8 | 6.422 | mV | ff_hot sample 40 | 0.016 | 6.422 | met on the schematic |
-| offset magnitude after trim, stretch | at most 4 | 6.422 | mV | ff_hot sample 40 | 0.016 | 6.422 | missed on the schematic (stretch) |
+| offset sigma before trim | at most 12 | 3.2299 | mV | tt, sigma of 100 samples | 3.2299 | 3.2299 | met on the schematic |
+| offset sigma before trim, stretch | at most 8 | 3.2299 | mV | tt, sigma of 100 samples | 3.2299 | 3.2299 | met on the schematic (stretch) |
+| offset magnitude after trim, code found at 25 C and 0.6 V | at most 8 | 7.172 | mV | ff_hot sample 40 | 0.023 | 7.172 | met on the schematic |
+| offset magnitude after trim, stretch | at most 4 | 7.172 | mV | ff_hot sample 40 | 0.023 | 7.172 | missed on the schematic (stretch) |
 | critical column read after trim, 30 mV across the amplifier inputs when it fires | at most 0 | 0 | bits | tt sample 1 | 0 | 0 | met on the schematic |
-| wordline rise to latched data | at most 40 | 29.448 | ns | ss_cold | 24.297 | 29.448 | met on the schematic |
-| split across the amplifier inputs when sense enable reaches them | at least 30 | 39.038 | mV | ss_cold | 39.038 | 39.083 | met on the schematic |
-| read energy per four-bit word, every supply | at most 0.4 | 0.37361 | pJ | tt | 0.37361 | 0.37361 | met on the schematic |
+| wordline rise to latched data | at most 40 | 19.384 | ns | ss_cold | 16.851 | 19.384 | met on the schematic |
+| split across the amplifier inputs when sense enable reaches them | at least 30 | 39.043 | mV | ss_cold | 39.043 | 39.087 | met on the schematic |
+| read energy per four-bit word, every supply | at most 0.4 | 0.37839 | pJ | tt | 0.37839 | 0.37839 | met on the schematic |
 | transistor offset over model sigma; within 20% means 1/1.2 to 1/0.8 | at least 0.8333, at most 1.25 |  |  |  |  |  | not measured |
-| smallest split across the amplifier inputs at SAE_INT over the checkerboard reads | at least 30 | 50.12 | mV | ss_cold | 50.12 | 573.69 | met on the schematic |
+| smallest split across the amplifier inputs at SAE_INT over the checkerboard reads | at least 30 | 50.122 | mV | ss_cold | 50.122 | 573.72 | met on the schematic |
 | wordline pulses in one CLK-high phase of a read whose SAE falls well before CLK | at least 1, at most 1 | 1 | pulses | ss_cold | 1 | 1 | met on the schematic |
 
 The drawn core, on its extraction at tt (capacitance only):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| offset sigma before trim of the extracted core alone, with its read loads | at most 12 | 3.2739 | mV | tt, sigma of 50 samples | 3.2739 | 3.2739 | met |
-| mean offset before trim of the extracted core alone (its systematic offset) | at least -3, at most 3 | -0.42498 | mV | tt, mean of 50 samples | -0.42498 | -0.42498 | met |
+| offset sigma before trim of the extracted core alone, with its read loads | at most 12 | 2.6549 | mV | tt, sigma of 50 samples | 2.6549 | 2.6549 | met |
+| mean offset before trim of the extracted core alone (its systematic offset) | at least -3, at most 3 | -1.425 | mV | tt, mean of 50 samples | -1.425 | -1.425 | met |
 
 What that run showed beyond the tables:
 
-- Worst offset after trim, over 160 amplifiers a corner (400 at tt): 1.94 mV at tt, 5.91 mV at ss_cold, 6.42 mV at ff_hot, 3.49 mV at sf_cold and 3.18 mV at fs_hot. Over 4 mV: 1 amplifier at ss_cold and 14 at ff_hot.
-- Median trim step: 3.39 mV a code at tt, 1.14 at ss_cold, 6.95 at ff_hot, 1.89 at sf_cold and 4.02 at fs_hot. The step ratio k of the amplifiers with a code of 3 or more (the same amplifier's shift at the corner over its shift at its own process, 25 C and 0.6 V) was 0.30 to 0.89 at ss_cold (median 0.53, 14 amplifiers), 0.56 to 0.82 at sf_cold (5), 1.39 at ff_hot (2) and 1.16 at fs_hot (2).
+- Worst offset after trim, over 160 amplifiers a corner (400 at tt): 2.10 mV at tt, 3.97 mV at ss_cold, 7.17 mV at ff_hot, 3.30 mV at sf_cold and 2.81 mV at fs_hot. Over 4 mV: 22 amplifiers at ff_hot and none elsewhere. The CI run on commit edf8e3e, before the output latch that raises Q straight from the amplifier output, gave 5.91 mV at ss_cold and 6.42 mV at ff_hot (1 and 14 amplifiers over 4 mV). The latch, whose gates load both amplifier outputs alike, is the only circuit that changed between the two runs.
+- Median trim step: 3.33 mV a code at tt, 1.14 at ss_cold, 6.03 at ff_hot, 1.83 at sf_cold and 4.02 at fs_hot. The step ratio k of the amplifiers with a code of 3 or more (the same amplifier's shift at the corner over its shift at its own process, 25 C and 0.6 V) was 0.38 to 0.88 at ss_cold (median 0.57, 16 amplifiers), 0.49 to 0.85 at sf_cold (median 0.65, 6), 1.33 to 1.66 at ff_hot (median 1.50, 3) and 1.00 to 1.17 at fs_hot (2).
 - The critical column read every value right in all 150 samples, with 29.21 to 30.76 mV across the amplifier inputs at SAE_INT.
 - The access bench fired SAE 26.2 ns after CLK at ss_cold, and the wordline stayed open 7.7 ns after SAE_INT.
 - The checkerboard deck reads the split 2 to 6 mV lower than the same deck at reltol 1e-4 (`doc/failures/checkerboard-cpu.md`), so its split row errs on the safe side.
@@ -70,17 +70,17 @@ Each ngspice run is single-threaded. The command benches print their own CPU tim
 
 | Bench | Runs | CPU a run | CPU-minutes |
 |---|---|---|---|
-| checkerboard | 6 | 15.9 (ff_hot) to 18.1 min (sf_cold) | 102.9 |
-| offset | 260 | 15.4 s (tt) to 27.5 s (ss_cold), mean of each corner | 88.4 |
-| column | 150 | 30.9 s (ff_hot) to 47.1 s (sf_cold), mean of each corner | 101.5 |
-| access | 1 | 1.9 min | 1.9 |
-| energy | 1 | 0.8 min | 0.8 |
-| wordline | 2 | 0.5 to 0.6 min | 1.1 |
-| core_offset, on the extracted core | 50 | 4.2 s | 3.5 |
-| planted faults of the core (its row rerun, the kit-rule script) | 50 | 4.1 s | 3.4 |
-| whole `.ci/run`, user and system time | | | 304.6 |
+| checkerboard | 6 | 13.5 (ff_hot) to 16.2 min (sf_cold) | 91.5 |
+| offset | 260 | 15.8 s (tt) to 31.5 s (ss_cold), mean of each corner | 96.2 |
+| column | 150 | 40.9 s (ff_hot) to 50.9 s (ss_cold), mean of each corner | 113.7 |
+| access | 1 | 2.2 min | 2.2 |
+| energy | 1 | 1.0 min | 1.0 |
+| wordline | 2 | 0.7 min | 1.4 |
+| core_offset, on the extracted core | 50 | 5.3 s | 4.4 |
+| planted faults of the core (its row rerun, the kit-rule script) | 50 | 5.4 s | 4.5 |
+| whole `.ci/run`, user and system time | | | 316.0 |
 
-That is well over the 180 CPU-minutes we aim at and the 220 that CI can take, so CI would not finish within 120 minutes on two cores. The checkerboard is held by the 2,332 kit MOS that every Newton step evaluates and by the edges of its sources (`doc/failures/checkerboard-cpu.md`), and the offset and column benches by about 0.9 CPU-s a warm comparison cycle of the read slice (`doc/failures/offset-column-cpu.md`). No row or sample was cut. The item stands in `signoff/pending` as `cpu-budget`.
+That is well over the 180 CPU-minutes we aim at and the 220 that CI can take, so CI would not finish within 120 minutes on two cores. The run on commit 1c6d72a, before the output latch changed, took 304.6 CPU-minutes (checkerboard 102.9, offset 88.4, column 101.5). The checkerboard is held by the 2,332 kit MOS that every Newton step evaluates and by the edges of its sources (`doc/failures/checkerboard-cpu.md`), and the offset and column benches by about 0.9 CPU-s a warm comparison cycle of the read slice (`doc/failures/offset-column-cpu.md`). No row or sample was cut. The item stands in `signoff/pending` as `cpu-budget`.
 
 ## Ports
 
@@ -154,7 +154,7 @@ The project needs `signoff`, the sign-off command installed on this machine, wit
 
 ## Commands
 
-The main job, the checkerboard and the inverse checkerboard written and read back by the whole macro at the typical corner, two ngspice runs side by side of about 15 CPU minutes each:
+The main job, the checkerboard and the inverse checkerboard written and read back by the whole macro at the typical corner, two ngspice runs side by side of about 15.5 CPU minutes each:
 
     make checkerboard
 
