@@ -3,9 +3,9 @@
 * ISOLATION INVERTERS
 * Identical on both sides, so each amplifier output sees the same load at
 * every reset whatever Q holds.
-xipp outp_b outp vdd vdd sg13_lv_pmos w=1.2u l=0.13u   ; outp_b is the read-of-0 path to Q
+xipp outp_b outp vdd vdd sg13_lv_pmos w=0.6u l=0.13u   ; outp_b is the read-of-0 path to Q, light on the amplifier output
 xipn outp_b outp vss vss sg13_lv_nmos w=0.3u l=0.13u
-xinp outn_b outn vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+xinp outn_b outn vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xinn outn_b outn vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * NOR SR LATCH
@@ -31,13 +31,13 @@ xp2b q_i q_b q_i1 vdd sg13_lv_pmos w=1u l=0.13u
 * outputs, both isolation outputs and both latch nodes the same load.
 xopa q1 outp_b vdd vdd sg13_lv_pmos w=2.4u l=0.13u  ; series pair, drives a kit cell input and the pin route
 xopb q q_b q1 vdd sg13_lv_pmos w=2.4u l=0.13u
-xopc q outn q1 vdd sg13_lv_pmos w=1.2u l=0.13u    ; raises Q in a read of 1, small to spare the amplifier output
+xopc q outn q1 vdd sg13_lv_pmos w=0.6u l=0.13u    ; raises Q in a read of 1, small to spare the amplifier output
 xona q outp_b vss vss sg13_lv_nmos w=1.2u l=0.13u  ; pulls Q down in a read of 0
 xonb q q_b q0 vss sg13_lv_nmos w=0.6u l=0.13u
 xonc q0 outn vss vss sg13_lv_nmos w=0.3u l=0.13u  ; only holds Q low between reads
 xdpa qd1 outn_b vdd vdd sg13_lv_pmos w=2.4u l=0.13u  ; dummy, matches the output driver
 xdpb qd q_i qd1 vdd sg13_lv_pmos w=2.4u l=0.13u
-xdpc qd outp qd1 vdd sg13_lv_pmos w=1.2u l=0.13u
+xdpc qd outp qd1 vdd sg13_lv_pmos w=0.6u l=0.13u
 xdna qd outn_b vss vss sg13_lv_nmos w=1.2u l=0.13u
 xdnb qd q_i qd0 vss sg13_lv_nmos w=0.6u l=0.13u
 xdnc qd0 outp vss vss sg13_lv_nmos w=0.3u l=0.13u

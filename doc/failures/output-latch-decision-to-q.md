@@ -40,3 +40,18 @@ Q is now NOT(outp_b + q_b*outn). The amplifier's outn drives a 1.2 um PMOS in pa
 | energy at tt, the same | 0.462 pJ | 0.467 pJ |
 
 Two intermediate sizings were run at ss_cold for the read of 0: the 1.2 um isolation PMOS alone gave 21.11 ns and the 1.2 um NMOS alone 23.23 ns. At ff_hot the wrdata of amplifier 0 shows Q held within 13 mV of ground through a read of 0 after a 0, although the losing output dips to 0.44 V, so the outn PMOS does not glitch Q there.
+
+## Load on the amplifier outputs
+
+In the CI run on commit 80866d5 the worst offset after trim at ff_hot rose to 7.17 mV (22 of 160 amplifiers over 4 mV), from 6.42 mV (14) in the CI run on commit edf8e3e. The output latch was the only circuit of the read slice that changed between the two, and it had added 1.8 um of PMOS gate to each amplifier output (the isolation PMOS from 0.6 to 1.2 um, and the outn PMOS of the output driver or its dummy). The output load sets how long the outputs take to part, and with it how much of the decision the trim capacitance on the internal nodes still sees, so it moves the trim step at the corners.
+
+The isolation PMOS, the outn PMOS of the output driver and the outp PMOS of its dummy are now 0.6 um. One run of each bench on the schematic, against the CI run on commit 80866d5:
+
+| Run | 1.2 um | 0.6 um |
+|---|---|---|
+| `signoff sim signoff/bhatrimsense.toml offset --corner ff_hot --samples 40`, worst after trim | 7.17 mV, 22 of 160 over 4 mV | 6.77 mV, 15 of 160 over 4 mV |
+| the same, median trim step | 6.03 mV a code | 6.55 mV a code |
+| `... access --corner ss_cold` | 19.38 ns | 22.38 ns |
+| `... energy --corner tt` | 0.378 pJ | 0.375 pJ |
+
+The 3 ns of access time buy 0.4 mV under the 8 mV limit of the main figure at its worst corner.
