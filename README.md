@@ -31,35 +31,35 @@ TRIM0..3[4:0] ---------------------------->| trim caps, test gates |
 
 ## Results
 
-Every figure here comes from one run of `.ci/run` (which runs `make ci`) on commit 80866d5, in a clean clone with an empty HOME and nothing beside it, on an 8-core machine with nothing else running. It took 41.5 minutes and 316.0 CPU-minutes. Two more runs, on commit 53ef457 and again on 80866d5, each shared the machine with other simulations for part of their time; they wrote the same tables. `signoff run signoff/sa_core.toml` ended SIGNOFF PASS and `signoff run signoff/bhatrimsense.toml` ended SIGNOFF OPEN, open only on model_agreement, whose model is not built yet. The macro's figures come from the schematic: every block, the core included, is its transistor netlist with estimated wire loads. Stretch rows gate nothing. The tables are the ones that run wrote.
+Every figure here comes from one run of `.ci/run` (which runs `make ci`) on commit 0d86e01, in a clean clone with an empty HOME and nothing beside it, on an 8-core machine with nothing else running. It took 42.6 minutes and 323.7 CPU-minutes. `signoff run signoff/sa_core.toml` ended SIGNOFF PASS and `signoff run signoff/bhatrimsense.toml` ended SIGNOFF OPEN, open only on model_agreement, whose model is not built yet. The macro's figures come from the schematic: every block, the core included, is its transistor netlist with estimated wire loads. Stretch rows gate nothing. The tables are the ones that run wrote.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | checkerboard written to all 64 words and read back | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
 | inverse checkerboard written to all 64 words and read back | at most 0 | 0 | bits | tt inverse=1 | 0 | 0 | met on the schematic |
-| offset sigma before trim | at most 12 | 3.2299 | mV | tt, sigma of 100 samples | 3.2299 | 3.2299 | met on the schematic |
-| offset sigma before trim, stretch | at most 8 | 3.2299 | mV | tt, sigma of 100 samples | 3.2299 | 3.2299 | met on the schematic (stretch) |
-| offset magnitude after trim, code found at 25 C and 0.6 V | at most 8 | 7.172 | mV | ff_hot sample 40 | 0.023 | 7.172 | met on the schematic |
-| offset magnitude after trim, stretch | at most 4 | 7.172 | mV | ff_hot sample 40 | 0.023 | 7.172 | missed on the schematic (stretch) |
+| offset sigma before trim | at most 12 | 3.2118 | mV | tt, sigma of 100 samples | 3.2118 | 3.2118 | met on the schematic |
+| offset sigma before trim, stretch | at most 8 | 3.2118 | mV | tt, sigma of 100 samples | 3.2118 | 3.2118 | met on the schematic (stretch) |
+| offset magnitude after trim, code found at 25 C and 0.6 V | at most 8 | 6.766 | mV | ff_hot sample 40 | 0.016 | 6.766 | met on the schematic |
+| offset magnitude after trim, stretch | at most 4 | 6.766 | mV | ff_hot sample 40 | 0.016 | 6.766 | missed on the schematic (stretch) |
 | critical column read after trim, 30 mV across the amplifier inputs when it fires | at most 0 | 0 | bits | tt sample 1 | 0 | 0 | met on the schematic |
-| wordline rise to latched data | at most 40 | 19.384 | ns | ss_cold | 16.851 | 19.384 | met on the schematic |
-| split across the amplifier inputs when sense enable reaches them | at least 30 | 39.043 | mV | ss_cold | 39.043 | 39.087 | met on the schematic |
-| read energy per four-bit word, every supply | at most 0.4 | 0.37839 | pJ | tt | 0.37839 | 0.37839 | met on the schematic |
+| wordline rise to latched data | at most 40 | 22.381 | ns | ss_cold | 18.384 | 22.381 | met on the schematic |
+| split across the amplifier inputs when sense enable reaches them | at least 30 | 39.046 | mV | ss_cold | 39.046 | 39.091 | met on the schematic |
+| read energy per four-bit word, every supply | at most 0.4 | 0.37497 | pJ | tt | 0.37497 | 0.37497 | met on the schematic |
 | transistor offset over model sigma; within 20% means 1/1.2 to 1/0.8 | at least 0.8333, at most 1.25 |  |  |  |  |  | not measured |
-| smallest split across the amplifier inputs at SAE_INT over the checkerboard reads | at least 30 | 50.122 | mV | ss_cold | 50.122 | 573.72 | met on the schematic |
+| smallest split across the amplifier inputs at SAE_INT over the checkerboard reads | at least 30 | 50.121 | mV | ss_cold | 50.121 | 573.73 | met on the schematic |
 | wordline pulses in one CLK-high phase of a read whose SAE falls well before CLK | at least 1, at most 1 | 1 | pulses | ss_cold | 1 | 1 | met on the schematic |
 
 The drawn core, on its extraction at tt (capacitance only):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| offset sigma before trim of the extracted core alone, with its read loads | at most 12 | 2.6549 | mV | tt, sigma of 50 samples | 2.6549 | 2.6549 | met |
-| mean offset before trim of the extracted core alone (its systematic offset) | at least -3, at most 3 | -1.425 | mV | tt, mean of 50 samples | -1.425 | -1.425 | met |
+| offset sigma before trim of the extracted core alone, with its read loads | at most 12 | 2.6508 | mV | tt, sigma of 50 samples | 2.6508 | 2.6508 | met |
+| mean offset before trim of the extracted core alone (its systematic offset) | at least -3, at most 3 | -1.3812 | mV | tt, mean of 50 samples | -1.3812 | -1.3812 | met |
 
 What that run showed beyond the tables:
 
-- Worst offset after trim, over 160 amplifiers a corner (400 at tt): 2.10 mV at tt, 3.97 mV at ss_cold, 7.17 mV at ff_hot, 3.30 mV at sf_cold and 2.81 mV at fs_hot. Over 4 mV: 22 amplifiers at ff_hot and none elsewhere. The CI run on commit edf8e3e, before the output latch that raises Q straight from the amplifier output, gave 5.91 mV at ss_cold and 6.42 mV at ff_hot (1 and 14 amplifiers over 4 mV). The latch, whose gates load both amplifier outputs alike, is the only circuit that changed between the two runs.
-- Median trim step: 3.33 mV a code at tt, 1.14 at ss_cold, 6.03 at ff_hot, 1.83 at sf_cold and 4.02 at fs_hot. The step ratio k of the amplifiers with a code of 3 or more (the same amplifier's shift at the corner over its shift at its own process, 25 C and 0.6 V) was 0.38 to 0.88 at ss_cold (median 0.57, 16 amplifiers), 0.49 to 0.85 at sf_cold (median 0.65, 6), 1.33 to 1.66 at ff_hot (median 1.50, 3) and 1.00 to 1.17 at fs_hot (2).
+- Worst offset after trim, over 160 amplifiers a corner (400 at tt): 2.10 mV at tt, 5.16 mV at ss_cold, 6.77 mV at ff_hot, 3.37 mV at sf_cold and 2.94 mV at fs_hot. Over 4 mV: 15 amplifiers at ff_hot, 1 at ss_cold and none elsewhere. With 1.2 um PMOS on the amplifier outputs in the output latch (CI run on commit 80866d5) the worst was 7.17 mV at ff_hot with 22 amplifiers over 4 mV, and 3.97 mV at ss_cold (`doc/failures/output-latch-decision-to-q.md`).
+- Median trim step: 3.33 mV a code at tt, 1.20 at ss_cold, 6.55 at ff_hot, 1.89 at sf_cold and 3.99 at fs_hot. The step ratio k of the amplifiers with a code of 3 or more (the same amplifier's shift at the corner over its shift at its own process, 25 C and 0.6 V) was 0.49 to 0.77 at ss_cold (median 0.58, 14 amplifiers), 0.56 to 0.82 at sf_cold (median 0.63, 5), 1.33 to 1.44 at ff_hot (2) and 1.00 to 1.16 at fs_hot (2).
 - The critical column read every value right in all 150 samples, with 29.21 to 30.76 mV across the amplifier inputs at SAE_INT.
 - The access bench fired SAE 26.2 ns after CLK at ss_cold, and the wordline stayed open 7.7 ns after SAE_INT.
 - The checkerboard deck reads the split 2 to 6 mV lower than the same deck at reltol 1e-4 (`doc/failures/checkerboard-cpu.md`), so its split row errs on the safe side.
@@ -70,17 +70,17 @@ Each ngspice run is single-threaded. The command benches print their own CPU tim
 
 | Bench | Runs | CPU a run | CPU-minutes |
 |---|---|---|---|
-| checkerboard | 6 | 13.5 (ff_hot) to 16.2 min (sf_cold) | 91.5 |
-| offset | 260 | 15.8 s (tt) to 31.5 s (ss_cold), mean of each corner | 96.2 |
-| column | 150 | 40.9 s (ff_hot) to 50.9 s (ss_cold), mean of each corner | 113.7 |
-| access | 1 | 2.2 min | 2.2 |
-| energy | 1 | 1.0 min | 1.0 |
-| wordline | 2 | 0.7 min | 1.4 |
-| core_offset, on the extracted core | 50 | 5.3 s | 4.4 |
-| planted faults of the core (its row rerun, the kit-rule script) | 50 | 5.4 s | 4.5 |
-| whole `.ci/run`, user and system time | | | 316.0 |
+| checkerboard | 6 | 14.6 (ff_hot) to 17.6 min (sf_cold) | 99.0 |
+| offset | 260 | 16.8 s (tt) to 30.9 s (ss_cold), mean of each corner | 97.7 |
+| column | 150 | 40.7 s (tt) to 52.4 s (sf_cold), mean of each corner | 111.9 |
+| access | 1 | 1.9 min | 1.9 |
+| energy | 1 | 0.9 min | 0.9 |
+| wordline | 2 | 0.6 to 0.7 min | 1.3 |
+| core_offset, on the extracted core | 50 | 6.0 s | 5.0 |
+| planted faults of the core (its row rerun, the kit-rule script) | 50 | 5.9 s | 5.0 |
+| whole `.ci/run`, user and system time | | | 323.7 |
 
-That is well over the 180 CPU-minutes we aim at and the 220 that CI can take, so CI would not finish within 120 minutes on two cores. The run on commit 1c6d72a, before the output latch changed, took 304.6 CPU-minutes (checkerboard 102.9, offset 88.4, column 101.5). The checkerboard is held by the 2,332 kit MOS that every Newton step evaluates and by the edges of its sources (`doc/failures/checkerboard-cpu.md`), and the offset and column benches by about 0.9 CPU-s a warm comparison cycle of the read slice (`doc/failures/offset-column-cpu.md`). No row or sample was cut. The item stands in `signoff/pending` as `cpu-budget`.
+That is well over the 180 CPU-minutes we aim at and the 220 that CI can take, so CI would not finish within 120 minutes on two cores. The run on commit 1c6d72a, before the output latch changed, took 304.6 CPU-minutes (checkerboard 102.9, offset 88.4, column 101.5), and runs of the same work vary by a few percent. The checkerboard is held by the 2,332 kit MOS that every Newton step evaluates and by the edges of its sources (`doc/failures/checkerboard-cpu.md`), and the offset and column benches by about 0.9 CPU-s a warm comparison cycle of the read slice (`doc/failures/offset-column-cpu.md`). No row or sample was cut. The item stands in `signoff/pending` as `cpu-budget`.
 
 ## Ports
 
@@ -138,13 +138,13 @@ A comparison counts only when each amplifier has parted its outputs to the rails
 
 `design/design.spice` holds DVPRE, the input pair size and alpha = WIN/WEN with their reasons. DVPRE is 80 mV, under the ss_cold ceiling of about 90 mV set by the PMOS threshold, because the mux and precharge conduct with VSG = VPRE only. Alpha is 2, since at 8 the latch did not regenerate at ss_cold (see `doc/failures/`). The precharge is sized for a 100 ns CLK-low phase at ss_cold.
 
-The trim unit is a 1 um NMOS gate on each internal node, switched by its channel. Twelve units and banks were compared by k, the step at a corner over the same die's step at its own process, 25 C and 0.6 V (table in the design file). None reached 0.8 at ss_cold, because the internal nodes have fallen within 2 ns of SAE_INT and the latch decides afterwards, where capacitance on those nodes no longer acts. The kept unit gives k of 0.51 to 0.66 at ss_cold and 1.43 to 1.47 at ff_hot (schematic, seven dies), and its first step is 3.5 mV at tt. Over codes 0 and plus and minus 8 on 10 dies (`make trim-sweep`, schematic) k was 0.49 to 0.91 at ss_cold, 1.32 to 1.49 at ff_hot, 0.63 to 0.71 at sf_cold and 0.99 to 1.09 at fs_hot: one amplifier of forty at ss_cold is just under the 0.5 required, and only fs_hot is within the 0.8 to 1.2 aimed at (`doc/failures/trim-step-corner-drift.md`).
+The trim unit is a 1 um NMOS gate on each internal node, switched by its channel. Twelve units and banks were compared by k, the step at a corner over the same die's step at its own process, 25 C and 0.6 V (table in the design file). None reached 0.8 at ss_cold, because the internal nodes have fallen within 2 ns of SAE_INT and the latch decides afterwards, where capacitance on those nodes no longer acts. The kept unit gives k of 0.51 to 0.66 at ss_cold and 1.43 to 1.47 at ff_hot (schematic, seven dies), and its first step is 3.5 mV at tt. Over codes 0 and plus and minus 8 on 10 dies (`make trim-sweep`, schematic, with the output latch's earlier 1.2 um PMOS on the amplifier outputs) k was 0.49 to 0.91 at ss_cold, 1.32 to 1.49 at ff_hot, 0.63 to 0.71 at sf_cold and 0.99 to 1.09 at fs_hot: one amplifier of forty at ss_cold is just under the 0.5 required, and only fs_hot is within the 0.8 to 1.2 aimed at (`doc/failures/trim-step-corner-drift.md`).
 
 ## The drawn core
 
-`layout/sa_core.py` draws sa_core from the cell netlists with the kit's PCells (`make layout`, into `build/`). The input pair and tail of each amplifier are split into halves on a centroid tier in the order A B C D D C B A between end dummies. That tier has an NMOS row on each side of its channel: one input's half and the tail's half lie in the lower row and the other input's half above them, and the second half of each amplifier swaps the rows and is drawn mirrored, so the tier is symmetric with p and n exchanged. The other devices on each amplifier's own nodes sit whole in a body just above or below that tier, and the trim decode takes the two outer tiers. Substrate ties stand every 8 um. On the centroid tier each amplifier's tracks form one stack between VSS shields, with the inputs next to the shields and the tail between the internal nodes, which fall with it. In a body the p and n nets are mirror images about a central lane, with an empty row beside the internal nodes and on either side of SAE_INT. The core measures 101.02 by 127.28 um (12,858 um2). `signoff run signoff/sa_core.toml` passes DRC, LVS, extraction (capacitance only), both planted faults, the locked row on the core's offset sigma (2.65 mV against 12 mV) and a project row on its mean, the systematic offset (-1.43 mV, at most one trim step), both on the extraction at tt over 50 samples. `layout/kit_rules.py` measures LU.b and the wide-metal spacing rules on the GDS (`make kit-rules`, no violations).
+`layout/sa_core.py` draws sa_core from the cell netlists with the kit's PCells (`make layout`, into `build/`). The input pair and tail of each amplifier are split into halves on a centroid tier in the order A B C D D C B A between end dummies. That tier has an NMOS row on each side of its channel: one input's half and the tail's half lie in the lower row and the other input's half above them, and the second half of each amplifier swaps the rows and is drawn mirrored, so the tier is symmetric with p and n exchanged. The other devices on each amplifier's own nodes sit whole in a body just above or below that tier, and the trim decode takes the two outer tiers. Substrate ties stand every 8 um. On the centroid tier each amplifier's tracks form one stack between VSS shields, with the inputs next to the shields and the tail between the internal nodes, which fall with it. In a body the p and n nets are mirror images about a central lane, with an empty row beside the internal nodes and on either side of SAE_INT. The core measures 101.02 by 127.28 um (12,858 um2). `signoff run signoff/sa_core.toml` passes DRC, LVS, extraction (capacitance only), both planted faults, the locked row on the core's offset sigma (2.65 mV against 12 mV) and a project row on its mean, the systematic offset (-1.38 mV, at most one trim step), both on the extraction at tt over 50 samples. `layout/kit_rules.py` measures LU.b and the wide-metal spacing rules on the GDS (`make kit-rules`, no violations).
 
-The extraction puts 21.6 to 24.7 fF of wire on each internal node (xp and xn matched within 0.15 fF), 9.9 to 10.3 fF on each output and 55.8 fF on SAE_INT. Each input has 4.0 fF to its tail, down from 13.3 fF on the previous drawing, where the tail track ran between the inputs and pulled them down as the amplifier fired (`doc/failures/core-layout-input-tail-coupling.md`). With this core in the macro benches (`signoff sim signoff/bhatrimsense.toml BENCH --corner C`, sa_core listed with its layout, one run each) the access time at ss_cold was 24.87 to 28.45 ns, within the specification's 40 ns and the 36 ns we aim at, but the read energy at tt was 0.464 pJ against 0.4 pJ, the trim step at tt 1.5 to 2.1 mV a code, and the offset bench at ss_cold stopped in the trim search on one of two samples. The earlier drawings did worse (`doc/failures/core-layout-internal-node-wiring.md`). The macro configuration therefore still simulates the core's schematic, and every macro figure above comes from the schematic. Getting the internal nodes near 10 fF needs each amplifier's own devices beside its centroid halves, which changes the plan's placement of the core.
+The extraction puts 21.6 to 24.7 fF of wire on each internal node (xp and xn matched within 0.15 fF), 9.9 to 10.3 fF on each output and 55.8 fF on SAE_INT. Each input has 4.0 fF to its tail, down from 13.3 fF on the previous drawing, where the tail track ran between the inputs and pulled them down as the amplifier fired (`doc/failures/core-layout-input-tail-coupling.md`). With this core in the macro benches (`signoff sim signoff/bhatrimsense.toml BENCH --corner C`, sa_core listed with its layout, one run each, with the output latch's earlier 1.2 um PMOS on the amplifier outputs) the access time at ss_cold was 24.87 to 28.45 ns, within the specification's 40 ns and the 36 ns we aim at, but the read energy at tt was 0.464 pJ against 0.4 pJ, the trim step at tt 1.5 to 2.1 mV a code, and the offset bench at ss_cold stopped in the trim search on one of two samples. The earlier drawings did worse (`doc/failures/core-layout-internal-node-wiring.md`). The macro configuration therefore still simulates the core's schematic, and every macro figure above comes from the schematic. Getting the internal nodes near 10 fF needs each amplifier's own devices beside its centroid halves, which changes the plan's placement of the core.
 
 ![sa_core layout](doc/sa_core_layout.png)
 
@@ -154,7 +154,7 @@ The project needs `signoff`, the sign-off command installed on this machine, wit
 
 ## Commands
 
-The main job, the checkerboard and the inverse checkerboard written and read back by the whole macro at the typical corner, two ngspice runs side by side of about 15.5 CPU minutes each:
+The main job, the checkerboard and the inverse checkerboard written and read back by the whole macro at the typical corner, two ngspice runs side by side of about 16.5 CPU minutes each:
 
     make checkerboard
 

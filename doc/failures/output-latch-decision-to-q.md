@@ -43,7 +43,7 @@ Two intermediate sizings were run at ss_cold for the read of 0: the 1.2 um isola
 
 ## Load on the amplifier outputs
 
-In the CI run on commit 80866d5 the worst offset after trim at ff_hot rose to 7.17 mV (22 of 160 amplifiers over 4 mV), from 6.42 mV (14) in the CI run on commit edf8e3e. The output latch was the only circuit of the read slice that changed between the two, and it had added 1.8 um of PMOS gate to each amplifier output (the isolation PMOS from 0.6 to 1.2 um, and the outn PMOS of the output driver or its dummy). The output load sets how long the outputs take to part, and with it how much of the decision the trim capacitance on the internal nodes still sees, so it moves the trim step at the corners.
+In the CI run on commit 80866d5 the worst offset after trim at ff_hot rose to 7.17 mV (22 of 160 amplifiers over 4 mV), from 6.42 mV (14) in the CI run on commit edf8e3e. The output latch was the only circuit of the read slice that changed between the two, and it had added 1.8 um of PMOS gate to each amplifier output (the isolation PMOS from 0.6 to 1.2 um, and the outn PMOS of the output driver or its dummy). We did not separate how the load acts on the trim. The runs below only show that a lighter load on the outputs lowers the worst trimmed offset at ff_hot, although the median step there grows.
 
 The isolation PMOS, the outn PMOS of the output driver and the outp PMOS of its dummy are now 0.6 um. One run of each bench on the schematic, against the CI run on commit 80866d5:
 
@@ -54,4 +54,4 @@ The isolation PMOS, the outn PMOS of the output driver and the outp PMOS of its 
 | `... access --corner ss_cold` | 19.38 ns | 22.38 ns |
 | `... energy --corner tt` | 0.378 pJ | 0.375 pJ |
 
-The 3 ns of access time buy 0.4 mV under the 8 mV limit of the main figure at its worst corner.
+The CI run on commit 0d86e01 gave the same 6.77 mV at ff_hot (15 of 160 over 4 mV) and 5.16 mV at ss_cold, where the 1.2 um PMOS had given 3.97 mV, so the worst over all corners fell from 7.17 to 6.77 mV. The 3 ns of access time buy 0.4 mV under the 8 mV limit of the main figure at its worst corner.
