@@ -417,6 +417,29 @@ def walk_errors():
     return lines
 
 
+def walk_control(figure, variable, first, step, trials, measure):
+    """The walk of each input in turn, from the first value of the variable down by step until a trial fails.
+
+    measure(name, pin) gives the lines that set pin_ns and print the trial.
+    """
+    lines = []
+    for name, pins_moved in WALK_MOVES.items():
+        lines += [f"* WALK OF {name.upper()}",
+                  "set failed = 0", f"set {variable} = {first}", "set passes = 0", f"set {figure}_ns = 0",
+                  f"repeat {trials}", "if $failed eq 0",
+                  f"alterparam {variable}_{name} = ${variable}", "reset", "run", *walk_errors(),
+                  *measure(name, pins_moved[0]),
+                  "if errors gt 0", "set failed = 1", "else",
+                  f"set {figure}_ns = $&pin_ns", "let passed = $passes + 1", "set passes = $&passed", "end",
+                  f"let next = ${variable} - {step}", f"set {variable} = $&next",
+                  "end", "end",
+                  f"alterparam {variable}_{name} = 1", "reset",
+                  f'echo "{figure}_{name}_passes = $passes"',
+                  "if $passes gt 0", f'echo "{figure}_{name}_ns = ${figure}_ns"', "end",
+                  f'echo "{figure}_{name}_failed = $failed"']
+    return lines + [".endc", ".end", ""]
+
+
 def hold():
     """A write whose inputs move near the CLK fall, each input walked toward it.
 
@@ -440,24 +463,11 @@ def hold():
              "xbuf_sae sae sae_raw vddb 0 sg13g2_buf_1"]
     lines += walked_pins(WALK_WRITTEN, WALK_OTHER, lambda name: f"tfall+delta_{name}")
     lines += walk_run(f".tran 1n {at(start + 1)} 0 {MAX_STEP}")
-    for name, pins_moved in WALK_MOVES.items():
-        lines += [f"* WALK OF {name.upper()}",
-                  "set failed = 0", "set delta = 6e-9", "set passes = 0", "set hold_ns = 0",
-                  "repeat 19", "if $failed eq 0",
-                  f"alterparam delta_{name} = $delta", "reset", "run", *walk_errors()]
-        lines += ["meas tran clk_fall when v(clk)=$&half fall=1",
-                  f"meas tran pin_move when v({pins_moved[0]})=$&half cross=1 td=1n",
-                  "let pin_ns = 1e9*(pin_move - clk_fall)", "let source_ns = 1e9*$delta",
-                  f'echo "walk of {name}: source $&source_ns ns, pin $&pin_ns ns after CLK, $&errors cells wrong"',
-                  "if errors gt 0", "set failed = 1", "else",
-                  "set hold_ns = $&pin_ns", "let passed = $passes + 1", "set passes = $&passed", "end",
-                  "let next = $delta - 2e-9", "set delta = $&next",
-                  "end", "end",
-                  f"alterparam delta_{name} = 1", "reset",
-                  f'echo "hold_{name}_passes = $passes"',
-                  "if $passes gt 0", f'echo "hold_{name}_ns = $hold_ns"', "end",
-                  f'echo "hold_{name}_failed = $failed"']
-    lines += [".endc", ".end", ""]
+    lines += walk_control("hold", "delta", "6e-9", "2e-9", 19, lambda name, pin: [
+        "meas tran clk_fall when v(clk)=$&half fall=1",
+        f"meas tran pin_move when v({pin})=$&half cross=1 td=1n",
+        "let pin_ns = 1e9*(pin_move - clk_fall)", "let source_ns = 1e9*$delta",
+        f'echo "walk of {name}: source $&source_ns ns, pin $&pin_ns ns after CLK, $&errors cells wrong"'])
     return "\n".join(lines)
 
 
@@ -487,24 +497,11 @@ def setup():
              "xbuf_sae sae sae_raw vddb 0 sg13g2_buf_1"]
     lines += walked_pins(WALK_OTHER, WALK_WRITTEN, lambda name: f"max(trise-lead_{name}*tper,1n)")
     lines += walk_run(".tran 1n {trise+tper} 0 " + MAX_STEP)
-    for name, pins_moved in WALK_MOVES.items():
-        lines += [f"* WALK OF {name.upper()}",
-                  "set failed = 0", "set lead = 0.111111", "set passes = 0", "set setup_ns = 0",
-                  "repeat 23", "if $failed eq 0",
-                  f"alterparam lead_{name} = $lead", "reset", "run", *walk_errors()]
-        lines += ["meas tran clk_rise when v(clk)=$&half rise=1",
-                  f"meas tran pin_move when v({pins_moved[0]})=$&half cross=1 td=5n",
-                  "let pin_ns = 1e9*(clk_rise - pin_move)",
-                  f'echo "walk of {name}: source $lead periods, pin $&pin_ns ns before CLK, $&errors cells wrong"',
-                  "if errors gt 0", "set failed = 1", "else",
-                  "set setup_ns = $&pin_ns", "let passed = $passes + 1", "set passes = $&passed", "end",
-                  "let next = $lead - 0.0222222", "set lead = $&next",
-                  "end", "end",
-                  f"alterparam lead_{name} = 1", "reset",
-                  f'echo "setup_{name}_passes = $passes"',
-                  "if $passes gt 0", f'echo "setup_{name}_ns = $setup_ns"', "end",
-                  f'echo "setup_{name}_failed = $failed"']
-    lines += [".endc", ".end", ""]
+    lines += walk_control("setup", "lead", "0.111111", "0.0222222", 23, lambda name, pin: [
+        "meas tran clk_rise when v(clk)=$&half rise=1",
+        f"meas tran pin_move when v({pin})=$&half cross=1 td=5n",
+        "let pin_ns = 1e9*(clk_rise - pin_move)",
+        f'echo "walk of {name}: source $lead periods, pin $&pin_ns ns before CLK, $&errors cells wrong"'])
     return "\n".join(lines)
 
 
