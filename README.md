@@ -120,7 +120,7 @@ The setup bench (`make setup-time`) writes word 5 with 1111 into an array of zer
 | WE | 50.6 ns after | 54.6 ns after | 22.6 ns after | none on the walk |
 | CE | 47.7 ns after | 51.7 ns after | 22.8 ns after | none on the walk |
 
-Every input could still arrive after the CLK rise in these runs, so the rule above holds with margin. The address at ff_hot has the least, because the wordline opens within a few ns of CLK there.
+Every input could still arrive after the CLK rise in these runs, so the rule above holds with margin. The address at ff_hot has the least, because the wordline opens within a few ns of CLK there. Both address trials at ff_hot were rerun by hand from the same deck with their nodes written out: with the address 1.4 ns after the CLK rise the wordline of word 58 rose to 0.49 V before it fell and its cells moved by 31 mV at most, and with the address 2.7 ns after the rise that wordline opened fully, bit 0 of word 58 was written with 1, and the trial counted 8 cells wrong.
 
 ## Operation
 
