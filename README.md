@@ -80,7 +80,7 @@ Each ngspice run is single-threaded. The command benches print their own CPU tim
 | planted faults of the core (its row rerun, the kit-rule script) | 50 | 5.9 s | 5.0 |
 | whole `.ci/run`, user and system time | | | 323.7 |
 
-That is well over the 180 CPU-minutes we aim at and the 220 that CI can take, so CI would not finish within 120 minutes on two cores. The run on commit 1c6d72a, before the output latch changed, took 304.6 CPU-minutes (checkerboard 102.9, offset 88.4, column 101.5), and runs of the same work vary by a few percent. The checkerboard is held by the 2,332 kit MOS that every Newton step evaluates and by the edges of its sources (`doc/failures/checkerboard-cpu.md`), and the offset and column benches by about 0.9 CPU-s a warm comparison cycle of the read slice (`doc/failures/offset-column-cpu.md`). No row or sample was cut. The item stands in `signoff/pending` as `cpu-budget`.
+That is well over the 180 CPU-minutes we aim at and the 220 that CI can take, so CI would not finish within 120 minutes on two cores. The run on commit 1c6d72a, before the output latch changed, took 304.6 CPU-minutes (checkerboard 102.9, offset 88.4, column 101.5), and the same simulations on commit 1ec8066 took 362.2 CPU-minutes (47.4 minutes), so one run's CPU time varies by about 10% on this machine. The checkerboard is held by the 2,332 kit MOS that every Newton step evaluates and by the edges of its sources (`doc/failures/checkerboard-cpu.md`), and the offset and column benches by about 0.9 CPU-s a warm comparison cycle of the read slice (`doc/failures/offset-column-cpu.md`). No row or sample was cut. The item stands in `signoff/pending` as `cpu-budget`.
 
 ## Ports
 
