@@ -2,9 +2,10 @@ PYTHON ?= python3
 PIP := $(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check --root-user-action=ignore
 CONFIG := signoff/bhatrimsense.toml
 CONFIGS := signoff/sa_core.toml $(CONFIG)
-GENERATED := macro/array.spice benches/checkerboard.sp benches/access.sp benches/energy.sp benches/wordline.sp benches/hold.sp benches/setup.sp
+GENERATED := macro/array.spice benches/checkerboard.sp benches/access.sp benches/energy.sp benches/leakage.sp \
+             benches/wordline.sp benches/hold.sp benches/setup.sp
 
-.PHONY: all setup generate check-generated test layout kit-rules checkerboard signoff ci history trim-sweep hold setup-time crossings lock
+.PHONY: all setup generate check-generated test layout kit-rules checkerboard signoff ci history trim-sweep hold setup-time crossings sweep lock
 
 all: generate layout
 
@@ -19,7 +20,8 @@ setup:
 macro/array.spice: macro/make_array.py
 	$(PYTHON) macro/make_array.py $@
 
-benches/checkerboard.sp benches/access.sp benches/energy.sp benches/wordline.sp benches/hold.sp benches/setup.sp: benches/make_decks.py
+benches/checkerboard.sp benches/access.sp benches/energy.sp benches/leakage.sp benches/wordline.sp benches/hold.sp \
+    benches/setup.sp: benches/make_decks.py
 	$(PYTHON) benches/make_decks.py
 
 generate: $(GENERATED)
@@ -65,7 +67,7 @@ history: generate layout
 # The step of 8 trim codes at each corner against the same die's step at 25 C
 # and 0.6 V, on 10 dies.
 trim-sweep: generate layout
-	signoff sim $(CONFIG) trim_step --corner ss_cold,ff_hot,sf_cold,fs_hot --samples 10
+	$(PYTHON) sweeps/trim_step.py
 
 # The hold time of A, D, WE and CE after the CLK fall, at the slow corner.
 hold: generate layout
@@ -87,6 +89,16 @@ crossings: generate layout
 	  for bench in offset column; do signoff sim $(CONFIG) $$bench --corner $$1 --at $$2 --samples 2 || status=1; done; \
 	  signoff sim signoff/sa_core.toml core_offset --corner $$1 --at $$2 --samples 2 || status=1; \
 	done; exit $$status
+
+# The datasheet's curves, each into a CSV file and a PNG plot in doc/ that name
+# the commands behind them: standby leakage at 85 C, read failure against
+# bitline split from the model, offset spread against VDD minus VPRE, and the
+# trim step and worst trimmed offset at each corner. Every sweep runs, and the
+# target fails if any of them did.
+SWEEPS := leakage read_yield offset_vs_dvpre trim_step
+sweep: generate
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PIP) matplotlib
+	@status=0; for sweep in $(SWEEPS); do $(PYTHON) sweeps/$$sweep.py || status=1; done; exit $$status
 
 # Refreshes the project's copy of the locked rows; never run in CI.
 lock:

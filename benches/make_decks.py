@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Types out the whole-macro testbenches (checkerboard, access, energy, wordline, hold, setup)."""
+"""Types out the whole-macro testbenches (checkerboard, access, energy, leakage, wordline, hold, setup)."""
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
@@ -339,6 +339,97 @@ def energy():
     return "\n".join(lines)
 
 
+def leakage():
+    """Standby current of VDD and VPRE with CLK stopped low after four writes that flip their cells.
+
+    The figure is the mean over the last window, and the drift from the
+    window before shows that the run has settled.
+    """
+    # Words written before the clock stops: two of 1111 and two of 0000 of
+    # the checkerboard, one in each row group and each column.
+    words = (9, 22, 40, 63)
+    # At tt, 85 C and 0.55 V, the least leakage of the sweep, the last nodes
+    # to settle are the stacked nodes of the column select NAND3s in the
+    # control block: within 0.1 mV of their final level 20 us after CE falls,
+    # with the VDD current within 0.001% of its final value (0.014% under it
+    # at 10 us).
+    settle = "20u"   # from the CE and WE fall to the end of the run
+    window = "1u"    # the mean is taken over the last window and compared with the one before
+    start = START
+    cycles = [word_cycle(word, 0b1111 * (((word >> 2) + word) % 2), True) for word in words]
+    standby = {**cycles[-1], "ce": 0, "we": 0}
+    written = {(word >> 2, 4 * b + (word & 3)) for word in words for b in range(4)}
+
+    def checkerboard_q(row, column):
+        return (row + column) % 2
+
+    def held(row, column):
+        return "{vdd}" if checkerboard_q(row, column) ^ ((row, column) in written) else "0"
+
+    clock = [(0, 0)]
+    for k in range(len(cycles)):
+        clock += [(at(start + k), 0), (at(start + k, EDGE), "{vdd}"),
+                  (at(start + k + T_HIGH), "{vdd}"), (at(start + k + T_HIGH, EDGE), 0)]
+    pin_lines = ["* DIGITAL PINS",
+                 "* Each pin is a PWL source into a kit buffer on the bench supply. CLK pulses",
+                 "* once for each write and then stays low; CE and WE fall mid low phase after",
+                 "* the last write, and the address and data keep its values. SAE stays low.",
+                 f"vclk clk_raw 0 {pwl([(t, level(v)) for t, v in clock])}",
+                 "xbuf_clk clk clk_raw vddb 0 sg13g2_buf_4",
+                 "vsae sae_raw 0 0",
+                 "xbuf_sae sae sae_raw vddb 0 sg13g2_buf_1"]
+    for name in ["ce", "we", "a5", "a4", "a3", "a2", "a1", "a0", "d3", "d2", "d1", "d0"]:
+        points = waveform([cycle[name] for cycle in cycles + [standby]], start, T_INPUT)
+        pin_lines += [f"v{name} {name}_raw 0 {pwl([(t, level(v)) for t, v in points])}",
+                      f"xbuf_{name} {name} {name}_raw vddb 0 sg13g2_buf_1"]
+    for n in range(4):
+        pin_lines += [f"rtp{n} test_raw tp{n} 10k", f"rtn{n} test_raw tn{n} 10k"]
+        pin_lines += [f"rtrim{n}_{bit} trim_raw trim{n}_{bit} 10k" for bit in (4, 3, 2, 1, 0)]
+
+    quiet = start + len(cycles) - 1 + T_INPUT   # CE and WE fall
+    cells = [(row, column) for row in range(ROWS) for column in range(ROWS)]
+    lines = ["bhatrimsense standby leakage: CLK stopped low after a few writes, VDD and VPRE",
+             PERIOD, f".param tquiet={{{quiet:.6g}*tper+{EDGE}}}   $ CE and WE low, every input static",
+             f".param tsettle={settle} twindow={window}",
+             HEADER, INSTANCE, STATIC, LOADS, "\n".join(pin_lines) + "\n", power_up(held),
+             "* RUN CONSTANTS", "vquiet quiet_node 0 {tquiet}", "vwindow window_node 0 {twindow}", "",
+             "* The step limit of the other decks holds the writes; in the standby, where",
+             "* nothing moves, it sets the cost: 900 points at 0.55 V, 2,700 at 0.66 V.",
+             f".tran 1n {{tquiet+tsettle}} 0 {MAX_STEP}",
+             ".save i(vdd) i(vpre_src) v(vdd) v(vpre_raw) v(quiet_node) v(window_node)",
+             *[".save " + " ".join(f"v(xdut.xarray.xcell_{row}_{column}.q)" for column in range(ROWS))
+               for row in range(ROWS)],
+             ".control", "run",
+             "let supply = v(vdd)[0]", "let half = supply/2", "let last = length(time)-1",
+             "let late_to = time[last]", "let window = v(window_node)[0]",
+             "let late_from = late_to - window", "let early_from = late_to - 2*window",
+             "* currents delivered by the sources, and their powers",
+             "let current_vdd = -i(vdd)", "let current_vpre = -i(vpre_src)",
+             "let power = -v(vdd)*i(vdd) - v(vpre_raw)*i(vpre_src)",
+             "meas tran vdd_late avg current_vdd from=$&late_from to=$&late_to",
+             "meas tran vpre_late avg current_vpre from=$&late_from to=$&late_to",
+             "meas tran power_late avg power from=$&late_from to=$&late_to",
+             "meas tran vdd_early avg current_vdd from=$&early_from to=$&late_from",
+             "meas tran vpre_early avg current_vpre from=$&early_from to=$&late_from",
+             "let leakage_vdd_na = 1e9*vdd_late", "let leakage_vpre_na = 1e9*vpre_late",
+             "let leakage_nw = 1e9*power_late",
+             "let drift_vdd_pct = 100*(vdd_late - vdd_early)/vdd_late",
+             "let drift_vpre_pct = 100*(vpre_late - vpre_early)/vdd_late",
+             'echo "leakage_vdd_na = $&leakage_vdd_na"',
+             'echo "leakage_vpre_na = $&leakage_vpre_na"',
+             'echo "leakage_nw = $&leakage_nw"',
+             "* the change from the window before, as a share of the VDD current",
+             'echo "drift_vdd_pct = $&drift_vdd_pct"',
+             'echo "drift_vpre_pct = $&drift_vpre_pct"',
+             "* cells that do not hold the checkerboard at the end of the run",
+             "let errors = 0"]
+    for row, column in cells:
+        test = "lt" if checkerboard_q(row, column) else "gt"
+        lines.append(f"let errors = errors + (v(xdut.xarray.xcell_{row}_{column}.q)[$&last] {test} half)")
+    lines += ['echo "pattern_errors = $&errors"', ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
 def wordline():
     """A read whose SAE falls well before CLK: the wordline must open exactly once.
 
@@ -515,6 +606,7 @@ if __name__ == "__main__":
     write("checkerboard.sp", checkerboard())
     write("access.sp", access())
     write("energy.sp", energy())
+    write("leakage.sp", leakage())
     write("wordline.sp", wordline())
     write("hold.sp", hold())
     write("setup.sp", setup())

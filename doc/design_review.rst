@@ -16,7 +16,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - A capacitive trim cancels (dC/C)(I/gm) of the input pair, and MOS-gate units change with VDD minus VT, so a code found at 25 C and 0.6 V over- or under-trims at the hot and cold corners.
      - serious
      - A fixed bank of the same MOS-gate unit loads both internal nodes, so the trim acts as a ratio. Units are 1 um long, which lowers their threshold and keeps them inverted over more of the internal swing at ss_cold. The step still moves with corner (see the offset bench's ``trim_step_mv``), so the untrimmed sigma is the lever.
-     - ``offset_trimmed`` at all five corners, met in the CI run on commit 0d86e01 (schematic, worst 6.77 mV at ff_hot), with the median step at 1.20 mV a code at ss_cold and 6.55 mV at ff_hot against 3.33 mV at tt (see R15). The offset bench prints the measured step at each corner and sample, and ``make trim-sweep`` measures the step of 8 codes at four corners outside CI; its CSV file and plot are not made yet.
+     - ``offset_trimmed`` at all five corners, met in the CI run on commit 0d86e01 (schematic, worst 6.77 mV at ff_hot), with the median step at 1.20 mV a code at ss_cold and 6.55 mV at ff_hot against 3.33 mV at tt (see R15). The offset bench prints the measured step at each corner and sample, and ``make trim-sweep`` measures the step of 8 codes at four corners outside CI (``doc/trim_step.csv`` and its plot in the datasheet).
    * - R2
      - With VPRE far below VDD the input pair, mux and precharge PMOS starve at ss_cold and the access time doubles.
      - serious
@@ -70,8 +70,8 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - R12
      - Adding trim step and noise to the model sigma biases the agreement ratio.
      - minor
-     - The agreement row will compare the model's mismatch-only sigma.
-     - ``model_agreement``; the model is not built yet.
+     - The agreement row divides each die's untrimmed transistor offset by the model's mismatch-only sigma. Trim step and noise enter only the read-yield prediction.
+     - ``model_agreement`` at all five corners. Before CI, ``signoff sim signoff/bhatrimsense.toml model`` on 40 dies a corner (model and schematic) gave 1.008 at tt, 1.066 at ss_cold, 0.877 at ff_hot, 0.953 at sf_cold and 0.962 at fs_hot. The planted fault ``latch_nmos_minimum_length`` moves the model's sigma at tt to 5.5 to 6.9 mV against its 4 mV design target (row ``model_sigma_target``).
    * - R13
      - The latch that held the old Q kicks one amplifier output mid-regeneration, so the offset depends on history.
      - serious
@@ -86,7 +86,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - The trim step does not track the corners. Measured as the same die's step at the corner over its step at its own process, 25 C and 0.6 V (k), on one amplifier with its read loads (schematic, nominal die and seeds 1 to 6, codes 4 and 8), the 1 um NMOS unit gives 0.51 to 0.66 at ss_cold, 1.43 to 1.47 at ff_hot, 0.60 to 0.68 at sf_cold and 1.03 to 1.10 at fs_hot. The first cut quoted 0.3 and 2.0 because it divided by the tt step. The internal nodes fall to a few mV within 2 ns of SAE_INT, and the latch then decides over 10 to 40 ns with both outputs near 0.2 V, where the input pair still acts and capacitance on the internal nodes no longer does.
      - serious
      - Four candidates were measured and eight more screened within the specification's structure (units on the internal nodes and on the outputs, either polarity, NMOS and PMOS together, lengths from 0.5 to 8 um, fixed banks up to four times larger). None reached 0.8 at ss_cold (best 0.72). An NMOS and PMOS unit on one line holds ff_hot at 1.27 but slows the decision at ss_cold by 2 to 8 ns, which the access time cannot take, so the 1 um NMOS unit is kept, inside the required 0.5 to 1.5 and outside the 0.8 to 1.2 target. The table is in the TRIM STEP section of ``design/design.spice``. The trim architecture did not change, so the plan was not reviewed again. The residual after trim is also kept down by mending R20, which had inflated it.
-     - ``offset_trimmed`` at five corners and its stretch row. The offset bench prints ``trim_step_mv`` and, from code 3 up, ``step_ratio`` (k of each amplifier against its own trim point) at every corner. In the CI run on commit 0d86e01 (schematic) k was 0.49 to 0.77 at ss_cold (median 0.58, 14 amplifiers), 0.56 to 0.82 at sf_cold (5), 1.33 to 1.44 at ff_hot (2) and 1.00 to 1.16 at fs_hot (2), while ``offset_trimmed`` was met at every corner (worst 6.77 mV at ff_hot). With 1.2 um PMOS on the amplifier outputs in the output latch of R16 (CI run on commit 80866d5) the same run gave 0.38 to 0.88 at ss_cold, 1.33 to 1.66 at ff_hot and a worst of 7.17 mV. Those ratios rest on shifts of a few search bins. ``make trim-sweep`` measures the shift of 8 codes in 0.31 mV bins on 10 dies (schematic): k was 0.49 to 0.91 at ss_cold, 1.32 to 1.49 at ff_hot, 0.63 to 0.71 at sf_cold and 0.99 to 1.09 at fs_hot, so one amplifier of forty at ss_cold sits just under 0.5. The target stays open (``trim-step-target`` in ``signoff/pending``).
+     - ``offset_trimmed`` at five corners and its stretch row. The offset bench prints ``trim_step_mv`` and, from code 3 up, ``step_ratio`` (k of each amplifier against its own trim point) at every corner. In the CI run on commit 0d86e01 (schematic) k was 0.49 to 0.77 at ss_cold (median 0.58, 14 amplifiers), 0.56 to 0.82 at sf_cold (5), 1.33 to 1.44 at ff_hot (2) and 1.00 to 1.16 at fs_hot (2), while ``offset_trimmed`` was met at every corner (worst 6.77 mV at ff_hot). With 1.2 um PMOS on the amplifier outputs in the output latch of R16 (CI run on commit 80866d5) the same run gave 0.38 to 0.88 at ss_cold, 1.33 to 1.66 at ff_hot and a worst of 7.17 mV. Those ratios rest on shifts of a few search bins. ``make trim-sweep`` measures the shift of 8 codes in 0.31 mV bins on 10 dies (schematic, ``doc/trim_step.csv``): k was 0.56 to 0.88 at ss_cold, 1.37 to 1.47 at ff_hot, 0.63 to 0.72 at sf_cold and 1.00 to 1.08 at fs_hot, all inside the required 0.5 to 1.5. With the output latch's earlier 1.2 um PMOS one amplifier of forty at ss_cold had 0.49. The target stays open (``trim-step-target`` in ``signoff/pending``).
    * - R16
      - At ss_cold the output latch took about 17 ns from the amplifier's decision to Q, the read that drives Q low crossing three slow stages, and the access time was 39.13 ns against 40 ns.
      - serious

@@ -1,0 +1,1 @@
+"""Offset model of the bhatrimsense sense amplifier."""

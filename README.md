@@ -2,6 +2,8 @@
 
 bhatrimsense is a 64-word by 4-bit SRAM hard macro (16 by 16 six-transistor cells) in IHP SG13G2, built from sg13_lv MOS only. It holds data for an always-on accelerator in near-threshold retention, from 0.55 to 0.66 V over 0 to 85 C. Its main figure is the trimmed offset of its sense amplifiers. Each bit is read by a StrongARM latch whose inputs are precharged to VPRE, 80 mV below VDD, with an input pair sized against its enable tail, and each amplifier is trimmed by a sign bit and four binary-weighted MOS-gate capacitors set from static pins. The trim code is found once, at 25 C and 0.6 V, by a production routine that forces a differential through test pins.
 
+The datasheet for users of the macro is [doc/datasheet.md](doc/datasheet.md): functions, ports and timing, the production trim and its table, every result with its source, the offset model, the sweeps, leakage and area.
+
 Every block is a hand-written transistor netlist. The four amplifiers with their trim (sa_core) are also drawn, by a klayout.db script, and signed off alone on their extraction. The macro benches still simulate the core's schematic with the other blocks' estimated wire loads: with the drawn core the access time is met, but the read energy is over its limit and the trim search at ss_cold stopped on one die (see the drawn core below).
 
 ## Block diagram
@@ -31,7 +33,7 @@ TRIM0..3[4:0] ---------------------------->| trim caps, test gates |
 
 ## Results
 
-Every figure here comes from one run of `.ci/run` (which runs `make ci`) on commit 0d86e01, in a clean clone with an empty HOME and nothing beside it, on an 8-core machine with nothing else running. It took 42.6 minutes and 323.7 CPU-minutes. `signoff run signoff/sa_core.toml` ended SIGNOFF PASS and `signoff run signoff/bhatrimsense.toml` ended SIGNOFF OPEN, open only on model_agreement, whose model is not built yet. The macro's figures come from the schematic: every block, the core included, is its transistor netlist with estimated wire loads. Stretch rows gate nothing. The tables are the ones that run wrote.
+Every figure here comes from one run of `.ci/run` (which runs `make ci`) on commit 0d86e01, in a clean clone with an empty HOME and nothing beside it, on an 8-core machine with nothing else running. It took 42.6 minutes and 323.7 CPU-minutes. `signoff run signoff/sa_core.toml` ended SIGNOFF PASS and `signoff run signoff/bhatrimsense.toml` ended SIGNOFF OPEN, open only on model_agreement, whose model was not built then. The macro's figures come from the schematic: every block, the core included, is its transistor netlist with estimated wire loads. Stretch rows gate nothing. The tables are the ones that run wrote.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -82,45 +84,9 @@ Each ngspice run is single-threaded. The command benches print their own CPU tim
 
 That is well over the 180 CPU-minutes we aim at and the 220 that CI can take, so CI would not finish within 120 minutes on two cores. The run on commit 1c6d72a, before the output latch changed, took 304.6 CPU-minutes (checkerboard 102.9, offset 88.4, column 101.5), and the same simulations on commit 1ec8066 took 362.2 CPU-minutes (47.4 minutes), so one run's CPU time varies by about 10% on this machine. The checkerboard is held by the 2,332 kit MOS that every Newton step evaluates and by the edges of its sources (`doc/failures/checkerboard-cpu.md`), and the offset and column benches by about 0.9 CPU-s a warm comparison cycle of the read slice (`doc/failures/offset-column-cpu.md`). No row or sample was cut. The item stands in `signoff/pending` as `cpu-budget`.
 
-## Ports
+## Ports and timing
 
-| Pin | Direction | Function |
-|---|---|---|
-| VDD, VSS | supply | 0.55 to 0.66 V |
-| VPRE | analog input | precharge level of bitlines and amplifier inputs, VDD minus 80 mV |
-| CLK | input | high is the access phase, low is precharge |
-| CE, WE | input | chip enable, write enable |
-| A5..A0 | input | A5..A2 select the row, A1..A0 the column of each bit |
-| D3..D0 | input | write data |
-| SAE | input | sense enable, placed by the system once 30 mV stand on the amplifier inputs |
-| Q3..Q0 | output | read data, held until the next read |
-| TRIMn_4..TRIMn_0 (n = 0 to 3) | static input | trim code of amplifier n: bit 4 is the sign, bits 3 to 0 the magnitude |
-| TM | static input | test mode |
-| TPn, TNn (n = 0 to 3) | analog input | differential forced onto amplifier n in test mode |
-
-There are no input registers. A, D, WE and CE must be stable from before CLK rises until the wordline, WDEN and SAE_INT are low again after CLK falls. Every testbench moves them in the middle of the low phase.
-
-The hold bench (`make hold`) writes word 5 while one input at a time moves at a delay from the CLK fall that it walks from 6 ns after to 30 ns before in 2 ns steps, and then checks every cell of the array at the next CLK rise. The table gives, for each input, the last change that still left the array right and the first that did not, measured between the pins at VDD/2 (schematic, `signoff sim signoff/bhatrimsense.toml hold --corner ss_cold` and `--corner ff_hot`, one run each).
-
-| Input | ss_cold, last pass | ss_cold, first fail | ff_hot, last pass | ff_hot, first fail |
-|---|---|---|---|---|
-| A5..A0 (to word 58) | 10.0 ns before CLK falls | 12.0 ns before | 0.0 ns before | 2.0 ns before |
-| D3..D0 | 4.5 ns before | 6.4 ns before | 0.1 ns before | 2.1 ns before |
-| WE | 30.5 ns before | none on the walk | 24.0 ns before | 26.0 ns before |
-| CE | 28.8 ns before | none on the walk | 23.9 ns before | 25.9 ns before |
-
-No input had to be held after the CLK fall in these runs, so the rule above leaves the whole wordline fall as margin. At ff_hot the address and data have no margin before the fall, within the walk's 2 ns resolution.
-
-The setup bench (`make setup-time`) writes word 5 with 1111 into an array of zeros while one input at a time keeps its earlier value (word 58, data 0000, WE or CE low) until a time that it walks from 1/9 of a period before the CLK rise to 68/180 of a period after it, in steps of 1/45 of a period (4 ns at ss_cold, 1.33 ns at ff_hot), and then checks every cell at the end of the CLK-low phase. The table gives the last change that still left the array right and the first that did not, between the pins at VDD/2 (schematic, `signoff sim signoff/bhatrimsense.toml setup --corner ss_cold` and `--corner ff_hot`, one run each).
-
-| Input | ss_cold, last pass | ss_cold, first fail | ff_hot, last pass | ff_hot, first fail |
-|---|---|---|---|---|
-| A5..A0 (from word 58) | 30.8 ns after CLK rises | 34.9 ns after | 1.3 ns after | 2.6 ns after |
-| D3..D0 | 66.6 ns after | none on the walk | 22.6 ns after | none on the walk |
-| WE | 50.6 ns after | 54.6 ns after | 22.6 ns after | none on the walk |
-| CE | 47.7 ns after | 51.7 ns after | 22.8 ns after | none on the walk |
-
-Every input could still arrive after the CLK rise in these runs, so the rule above holds with margin. The address at ff_hot has the least, because the wordline opens within a few ns of CLK there. Both address trials at ff_hot were rerun by hand from the same deck with their nodes written out: with the address 1.4 ns after the CLK rise the wordline of word 58 rose to 0.49 V before it fell and its cells moved by 31 mV at most, and with the address 2.7 ns after the rise that wordline opened fully, bit 0 of word 58 was written with 1, and the trial counted 8 cells wrong.
+The pins, their timing rule and the setup and hold walks at ss_cold and ff_hot are in the [datasheet](doc/datasheet.md#ports). In short, A, D, WE and CE must be stable from before CLK rises until the wordline, WDEN and SAE_INT are low again after CLK falls, and SAE is placed by the system once 30 mV stand on the amplifier inputs.
 
 ## Operation
 
@@ -138,7 +104,7 @@ A comparison counts only when each amplifier has parted its outputs to the rails
 
 `design/design.spice` holds DVPRE, the input pair size and alpha = WIN/WEN with their reasons. DVPRE is 80 mV, under the ss_cold ceiling of about 90 mV set by the PMOS threshold, because the mux and precharge conduct with VSG = VPRE only. Alpha is 2, since at 8 the latch did not regenerate at ss_cold (see `doc/failures/`). The precharge is sized for a 100 ns CLK-low phase at ss_cold.
 
-The trim unit is a 1 um NMOS gate on each internal node, switched by its channel. Twelve units and banks were compared by k, the step at a corner over the same die's step at its own process, 25 C and 0.6 V (table in the design file). None reached 0.8 at ss_cold, because the internal nodes have fallen within 2 ns of SAE_INT and the latch decides afterwards, where capacitance on those nodes no longer acts. The kept unit gives k of 0.51 to 0.66 at ss_cold and 1.43 to 1.47 at ff_hot (schematic, seven dies), and its first step is 3.5 mV at tt. Over codes 0 and plus and minus 8 on 10 dies (`make trim-sweep`, schematic, with the output latch's earlier 1.2 um PMOS on the amplifier outputs) k was 0.49 to 0.91 at ss_cold, 1.32 to 1.49 at ff_hot, 0.63 to 0.71 at sf_cold and 0.99 to 1.09 at fs_hot: one amplifier of forty at ss_cold is just under the 0.5 required, and only fs_hot is within the 0.8 to 1.2 aimed at (`doc/failures/trim-step-corner-drift.md`).
+The trim unit is a 1 um NMOS gate on each internal node, switched by its channel. Twelve units and banks were compared by k, the step at a corner over the same die's step at its own process, 25 C and 0.6 V (table in the design file). None reached 0.8 at ss_cold, because the internal nodes have fallen within 2 ns of SAE_INT and the latch decides afterwards, where capacitance on those nodes no longer acts. The kept unit gives k of 0.51 to 0.66 at ss_cold and 1.43 to 1.47 at ff_hot (schematic, seven dies), and its first step is 3.5 mV at tt. Over codes 0 and plus and minus 8 on 10 dies (`make trim-sweep`, schematic, `doc/trim_step.csv`) k was 0.56 to 0.88 at ss_cold, 1.37 to 1.47 at ff_hot, 0.63 to 0.72 at sf_cold and 1.00 to 1.08 at fs_hot. Every amplifier is within the 0.5 to 1.5 required, and only fs_hot is within the 0.8 to 1.2 aimed at (`doc/failures/trim-step-corner-drift.md`). With the output latch's earlier 1.2 um PMOS on the amplifier outputs one amplifier of forty at ss_cold had 0.49.
 
 ## The drawn core
 
@@ -150,7 +116,7 @@ The extraction puts 21.6 to 24.7 fF of wire on each internal node (xp and xn mat
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on this machine, with ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run` prints a verdict on its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending` with its reason. Python 3.11 runs the benches, the layout script (with the klayout module) and the unit tests (pytest); `make` installs klayout and pytest from PyPI where they are missing.
+The project needs `signoff`, the sign-off command installed on this machine, with ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run` prints a verdict on its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending` with its reason. Python 3.11 runs the benches, the layout script (with the klayout module) and the unit tests (pytest); `make` installs klayout and pytest from PyPI where they are missing, and `make sweep` installs matplotlib for the plots.
 
 ## Commands
 
@@ -162,7 +128,7 @@ The tests, which CI runs: generated files checked against their generators, the 
 
     make ci
 
-Outside CI, `make history` measures the untrimmed offset after Q held 1 and after it held 0 (on 10 dies of the schematic the two differ by at most 0.08 mV at tt and by up to 1.5 mV at ss_cold), and `make crossings` runs the shortest benches at the crossings of the specification's ranges (results in `doc/crossings.md`). `make hold` walks the inputs toward the CLK fall and `make setup-time` walks them past the CLK rise (see the port timing), and `make trim-sweep` measures the trim step of codes 0 and plus and minus 8 at the four process corners against the same die at 25 C and 0.6 V (10 dies each). `make lock` refreshes the project's copy of the locked rows from the shared lock.
+Outside CI, `make history` measures the untrimmed offset after Q held 1 and after it held 0 (on 10 dies of the schematic the two differ by at most 0.08 mV at tt and by up to 1.5 mV at ss_cold), and `make crossings` runs the shortest benches at the crossings of the specification's ranges (results in `doc/crossings.md`). `make hold` walks the inputs toward the CLK fall and `make setup-time` walks them past the CLK rise (see the port timing), and `make trim-sweep` measures the trim step of codes 0 and plus and minus 8 at the four process corners against the same die at 25 C and 0.6 V (10 dies each) and the worst trimmed offset at each corner (20 dies). `make sweep` runs the datasheet's sweeps, each into a CSV file and a PNG plot in `doc/` that name the commands behind them: standby leakage at 85 C, read failure against bitline split from the model, offset spread against VDD minus VPRE from the model and from transistors, and the trim step and worst trimmed offset at each corner (about 110 CPU-minutes in all). `make lock` refreshes the project's copy of the locked rows from the shared lock.
 
 ## Repository
 
@@ -173,7 +139,9 @@ Outside CI, `make history` measures the untrimmed offset after Q held 1 and afte
 | `macro/` | the macro top (hand-written) and the 16 by 16 array, typed out by `make_array.py` |
 | `design/design.spice` | DVPRE, input pair and alpha, CLK phases, nominal trim step |
 | `trim/` | the production-trim routine |
-| `benches/` | the offset, column and core offset benches (Python around ngspice), and the whole-macro decks typed out by `make_decks.py` |
+| `model/` | the offset model: device spread and slope bench, sensitivity bench, noise estimate and the equations |
+| `sweeps/` | the datasheet's sweeps, run by `make sweep` |
+| `benches/` | the offset, column, core offset, model, yield and VPRE sweep benches (Python around ngspice), and the whole-macro decks typed out by `make_decks.py` |
 | `signoff/` | the sign-off configurations of the macro and of the drawn core, the copies of the locked rows, the list of open items |
-| `tests/` | unit tests of the trim routine, the bench code and the kit-rule script; inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | the design review table, the crossings run, the layout picture and the design failures met so far |
+| `tests/` | unit tests of the trim routine, the bench code, the offset model and the kit-rule script; inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `doc/` | the datasheet with its sweep tables and plots, the design review table, the crossings run, the layout picture and the design failures met so far |
