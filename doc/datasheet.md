@@ -56,7 +56,7 @@ The setup bench (`make setup-time`) writes word 5 with 1111 into an array of zer
 
 Every input could still arrive after the CLK rise in these runs, so the rule above holds with margin. The address at ff_hot has the least, because the wordline opens within a few ns of CLK there. Both address trials at ff_hot were rerun outside the bench from the same deck with their nodes written out: with the address 1.4 ns after the CLK rise the wordline of word 58 rose to 0.49 V before it fell and its cells moved by 31 mV at most, and with the address 2.7 ns after the rise that wordline opened fully, bit 0 of word 58 was written with 1, and the trial counted 8 cells wrong.
 
-Access at ss_cold, from wordline rise to Q at VDD/2, is 22.4 ns against the 40 ns limit, with 39.0 mV across the amplifier inputs when SAE_INT reaches them (schematic, CI run on commit 0d86e01). SAE fired 26.2 ns after CLK in that bench, and the wordline stayed open 7.7 ns after SAE_INT.
+Access at ss_cold, from wordline rise to Q at VDD/2, is 22.4 ns against the 40 ns limit, with 39.0 mV across the amplifier inputs when SAE_INT reaches them (schematic, CI run on commit 764e005). SAE fired 26.2 ns after CLK in that bench, and the wordline stayed open 7.7 ns after SAE_INT.
 
 ## Production trim
 
@@ -82,7 +82,7 @@ The trim table is a CSV file with one row per amplifier:
 
 ## Results
 
-The macro rows were judged by `signoff run signoff/bhatrimsense.toml` in the CI run on commit 0d86e01 (schematic), and the drawn core's rows by `signoff run signoff/sa_core.toml` in the same run (extracted, capacitance only). The model agreement row is from `signoff sim signoff/bhatrimsense.toml model` at the five corners, 34 to 40 samples a corner (model and schematic). Stretch rows gate nothing.
+Every row was judged in the CI run on commit 764e005: the macro's rows by `signoff run signoff/bhatrimsense.toml` (schematic) and the drawn core's rows by `signoff run signoff/sa_core.toml` (extracted, capacitance only). Both ended SIGNOFF PASS. Stretch rows gate nothing.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
@@ -96,13 +96,14 @@ The macro rows were judged by `signoff run signoff/bhatrimsense.toml` in the CI 
 | wordline rise to latched data | at most 40 ns | 22.38 ns | ss_cold | schematic |
 | split at the amplifier inputs when sense enable reaches them | at least 30 mV | 39.05 mV | ss_cold | schematic |
 | read energy per word | at most 0.4 pJ | 0.375 pJ | tt | schematic |
-| transistor offset over model sigma, sigma of the ratio | 0.8333 to 1.25 | 0.877 (worst) | ff_hot | model and schematic |
+| transistor offset over model sigma, sigma of the ratio | 0.8333 to 1.25 | 0.890 (worst), 0.890 to 1.062 | every corner, 100 samples | model and schematic |
+| offset spread before trim from the model, design target | at most 4 mV | 3.24 mV | tt, samples 1 and 2 | model |
 | smallest split at SAE_INT over the checkerboard reads | at least 30 mV | 50.1 mV | ss_cold | schematic |
 | wordline pulses in one CLK-high phase with an early SAE fall | exactly 1 | 1 | ss_cold, ff_hot | schematic |
 | offset sigma before trim of the core alone | at most 12 mV | 2.65 mV | tt, 50 samples | extracted |
 | mean offset before trim of the core alone | -3 to 3 mV | -1.38 mV | tt, 50 samples | extracted |
 
-The worst trimmed offset was 2.10 mV at tt, 5.16 mV at ss_cold, 6.77 mV at ff_hot, 3.37 mV at sf_cold and 2.94 mV at fs_hot, over 160 amplifiers a corner (400 at tt).
+In that run the worst trimmed offset was 2.10 mV at tt, 5.16 mV at ss_cold, 6.77 mV at ff_hot, 3.37 mV at sf_cold and 2.94 mV at fs_hot, over 160 amplifiers a corner (400 at tt).
 
 ## Offset model
 
@@ -111,20 +112,20 @@ The model (`model/`) predicts the amplifier's untrimmed offset spread at a corne
 - The threshold spread of each device size, from 50 separate instances of that size in one run, at a constant current of 10 nA times W/L and 50 mV drain voltage. The latch NMOS's subthreshold slope S comes from the same gate sweep.
 - The sensitivity of the flip point to each device, from copies of the amplifier without mismatch, each with one device's threshold moved by plus and minus its own spread. Every copy carries the read path's own column (mux, precharge, write driver and bitlines), the output latch and the sense-enable buffer. The copies are read against two reference copies at plus and minus 1 mV when the reference's output difference has grown to 5% of VDD. The input pair's current factor is moved the same way, and one copy at code +1 gives the trim step.
 
-The terms at each corner, as the mean over the samples of the runs above (model, mV):
+The terms at each corner, as the mean over the 100 samples of the CI run on commit 764e005 (model, mV):
 
 | Term | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| input pair threshold | 1.56 | 1.56 | 1.87 | 1.59 | 1.63 |
+| input pair threshold | 1.57 | 1.57 | 1.87 | 1.60 | 1.64 |
 | input pair current factor | 0.10 | 0.04 | 0.24 | 0.08 | 0.15 |
-| latch NMOS threshold | 1.81 | 1.07 | 3.82 | 1.46 | 2.28 |
-| latch PMOS threshold | 0.08 | 0.01 | 0.11 | 0.00 | 0.05 |
+| latch NMOS threshold | 1.83 | 1.08 | 3.87 | 1.48 | 2.31 |
+| latch PMOS threshold | 0.09 | 0.01 | 0.11 | 0.00 | 0.05 |
 | output reset PMOS threshold | 0.18 | 0.04 | 0.00 | 0.04 | 0.17 |
 | fixed trim bank threshold | 0.36 | 0.24 | 0.32 | 0.29 | 0.34 |
-| test gate PMOS threshold | 2.16 | 1.87 | 1.76 | 2.21 | 1.92 |
-| total, mismatch only | 3.26 | 2.68 | 4.63 | 3.12 | 3.43 |
-| transistors, untrimmed sigma of amplifier 0 | 3.30 | 2.85 | 4.11 | 2.98 | 3.32 |
-| sigma of transistor offset over model sigma | 1.008 | 1.066 | 0.877 | 0.953 | 0.962 |
+| test gate PMOS threshold | 2.13 | 1.85 | 1.73 | 2.19 | 1.89 |
+| total, mismatch only | 3.26 | 2.68 | 4.67 | 3.11 | 3.44 |
+| transistors, untrimmed sigma of amplifier 0 | 3.20 | 2.83 | 4.11 | 3.01 | 3.30 |
+| sigma of transistor offset over model sigma | 0.987 | 1.062 | 0.890 | 0.969 | 0.968 |
 
 The latch NMOS share (its sensitivity) is 0.33 at tt, 0.20 at ss_cold, 0.70 at ff_hot, 0.27 at sf_cold and 0.42 at fs_hot. The paper's attenuation 10^(-(VDD - VPRE)/2S), with S measured at the corner, gives 0.29, 0.25, 0.36, 0.26 and 0.36. The two are within 0.05 of each other at tt and at the cold corners, but the measured share is 1.2 times the paper's at fs_hot and about twice at ff_hot. The model uses the measured share and prints the paper's attenuation beside it. The test gates that serve production trim carry a term as large as the input pair's, well above the 1 mV we had budgeted for test-gate and mux-gate kickback.
 
@@ -178,4 +179,4 @@ The rest of the macro is not drawn, so its area is an estimate. It holds 2,046 M
 - Comparator noise is an estimate from .noise, not a periodic noise analysis, and no transient here includes noise.
 - The trim step ratio k is outside the 0.8 to 1.2 band we aim at (0.56 to 0.88 at ss_cold and 1.37 to 1.47 at ff_hot on 10 dies), although the trimmed offset meets its limit at every corner.
 - The wordline closes 7.7 ns after SAE_INT at ss_cold rather than within a few ns.
-- The whole sign-off takes about 500 CPU-minutes, over the 220 that a two-core CI machine can take within its time limit.
+- The whole sign-off took 561.9 CPU-minutes in the CI run on commit 764e005, over the 220 that a two-core CI machine can take within its time limit.
