@@ -3,7 +3,7 @@ from pathlib import Path
 
 from model import spice
 from model.netlist import DESIGN, ModelError, nominal
-from model.sensitivity import AMPLIFIER, COMMON_LOAD, LOADS, R_ANALOG
+from model.sensitivity import AMPLIFIER, COLUMN, LOADS, R_ANALOG, column
 
 T_RISE = 5e-9         # SAE rises after the operating point has settled
 T_STOP = 40e-9
@@ -21,7 +21,7 @@ def deck(header_text, netlist_text, vdd, dvpre, hold=None, design=DESIGN):
     """The amplifier with its loads, fired from reset, or with hold set, held in its integration phase for .noise."""
     vpre = vdd - dvpre
     lines = ["* sense amplifier noise", header_text, f".include {design}", nominal(netlist_text, AMPLIFIER)]
-    lines += [nominal(netlist_text, load) for load in LOADS]
+    lines += [nominal(netlist_text, load) for load in LOADS + COLUMN]
     lines += [".option method=gear reltol=1e-3", ""]
 
     # SUPPLIES AND STATIC PINS
@@ -31,8 +31,8 @@ def deck(header_text, netlist_text, vdd, dvpre, hold=None, design=DESIGN):
     # The bench resistors stand for the source and are kept out of the noise.
     lines += [f"vcm cm 0 {vpre:.6f}", "vin diff 0 dc 0 ac 1",
               "etp tp_src cm diff 0 0.5", "etn tn_src cm diff 0 -0.5",
-              f"rtp tp_src tp {R_ANALOG} noisy=0", f"rtn tn_src tn {R_ANALOG} noisy=0",
-              f"cinp inp 0 {COMMON_LOAD}", f"cinn inn 0 {COMMON_LOAD}"]
+              f"rtp tp_src tp {R_ANALOG} noisy=0", f"rtn tn_src tn {R_ANALOG} noisy=0"]
+    lines += [f"vvpre vpre 0 {vpre:.6f}"] + column("read", "inp", "inn")
 
     # AMPLIFIER AND LOADS
     if hold is None:

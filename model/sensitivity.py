@@ -34,7 +34,6 @@ GROWTH = 0.05     # fraction of VDD the reference's output difference grows to
 T_RISE = 5e-9     # SAE rises after the inputs have settled
 T_STOP = (200e-9, 400e-9)   # warm, cold
 R_ANALOG = "1k"
-COMMON_LOAD = "{25f*wire}"   # lumped input of the noise estimate only
 
 
 @dataclass
@@ -75,6 +74,21 @@ def copies(spreads, at_vdd=False):
     return found
 
 
+def column(tag, inp, inn):
+    """The read column on an amplifier's inputs, as test mode holds it; needs a vpre node and COLUMN's nominal cells."""
+    bitlines = " ".join(f"bl{c}_{tag} blb{c}_{tag}" for c in range(4))
+    lines = []
+    for c in range(4):
+        lines += [f"cbl{c}_{tag} bl{c}_{tag} 0 {BITLINE_LOAD}", f"cblb{c}_{tag} blb{c}_{tag} 0 {BITLINE_LOAD}"]
+        if c:
+            # Unselected columns hold VPRE, as their precharge does in the slice.
+            lines += [f"rbl{c}_{tag} bl{c}_{tag} vpre 1g", f"rblb{c}_{tag} blb{c}_{tag} vpre 1g"]
+    # Column 0 selected (SEL0 high, SEL0_N low), PRE_N and the write enable off.
+    return lines + [f"xmux_{tag} {bitlines} vdd 0 0 0 0 vdd vdd vdd {inp} {inn} vdd vpre vdd 0 column_mux_nominal",
+                    f"xpre_{tag} bl0_{tag} blb0_{tag} vdd vpre vdd precharge_nominal",
+                    f"xwrite_{tag} {inp} {inn} 0 0 vdd 0 write_driver_nominal"]
+
+
 def deck(header_text, netlist_text, vdd, dvpre, cold, spreads, at_vdd=False, design=DESIGN):
     parameters = design_parameters(design)
     lines = ["* sense amplifier sensitivities", header_text, f".include {design}",
@@ -87,18 +101,9 @@ def deck(header_text, netlist_text, vdd, dvpre, cold, spreads, at_vdd=False, des
     for copy in copies(spreads, at_vdd):
         common = vdd - dvpre if copy.common == "vpre" else vdd
         n = copy.name
-        bitlines = " ".join(f"bl{c}_{n} blb{c}_{n}" for c in range(4))
-        for c in range(4):
-            lines += [f"cbl{c}_{n} bl{c}_{n} 0 {BITLINE_LOAD}", f"cblb{c}_{n} blb{c}_{n} 0 {BITLINE_LOAD}"]
-            if c:
-                # Unselected columns hold VPRE, as their precharge does in the slice.
-                lines += [f"rbl{c}_{n} bl{c}_{n} vpre 1g", f"rblb{c}_{n} blb{c}_{n} vpre 1g"]
+        lines += column(n, f"inp_{n}", f"inn_{n}")
         lines += [f"vtp_{n} tp_{n}_src 0 {common + copy.vin / 2:.9f}", f"rtp_{n} tp_{n}_src tp_{n} {R_ANALOG}",
                   f"vtn_{n} tn_{n}_src 0 {common - copy.vin / 2:.9f}", f"rtn_{n} tn_{n}_src tn_{n} {R_ANALOG}",
-                  # Column 0 selected (SEL0 high, SEL0_N low), PRE_N and the write enable off.
-                  f"xmux_{n} {bitlines} vdd 0 0 0 0 vdd vdd vdd inp_{n} inn_{n} vdd vpre vdd 0 column_mux_nominal",
-                  f"xpre_{n} bl0_{n} blb0_{n} vdd vpre vdd precharge_nominal",
-                  f"xwrite_{n} inp_{n} inn_{n} 0 0 vdd 0 write_driver_nominal",
                   f"xbuf_{n} sae_{n} sae_raw vdd 0 sg13g2_buf_4_nominal",
                   f"xamp_{n} inp_{n} inn_{n} tp_{n} tn_{n} outp_{n} outn_{n} sae_{n} {copy.trims} "
                   f"tm_b tm_n vdd 0 {AMPLIFIER}_probe {copy.parameter}".rstrip(),

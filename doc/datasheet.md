@@ -12,7 +12,7 @@ Every figure below says whether it comes from the model, the schematic or the ex
 
 **Test mode.** With TM high the wordlines and all precharge stay off, the mux of the column chosen by A1..A0 stays on, and TPn and TNn drive amplifier n's inputs through gates sized as the mux gates. SAE fires the amplifiers as in a read, so each sees the input network, kickback path, output load and sense-enable buffer of a read. Test mode serves the production trim and the offset measurements below.
 
-**Trim.** TRIMn_4 is the sign and TRIMn_3..TRIMn_0 the magnitude of amplifier n's code, from -15 to +15. A positive code moves the flip point negative by about 3.3 mV a code at tt. The pins are static and must be set before the first read.
+**Trim.** TRIMn_4 is the sign and TRIMn_3..TRIMn_0 the magnitude of amplifier n's code, from -15 to +15. A positive code moves the flip point negative, by 3.33 mV a code at tt (median over the offset bench's amplifiers with a non-zero code, schematic, CI run on commit 764e005). The pins are static and must be set before the first read.
 
 ## Ports
 
@@ -143,7 +143,7 @@ The agreement row divides each die's untrimmed transistor offset (amplifier 0, b
 
 `sweeps/read_yield.py` gives the read failure probability of one amplifier against the split at its inputs, from the model at tt and ss_cold, untrimmed and trimmed (model, `doc/read_yield.csv`). The comparator noise in it is an estimate. ngspice has no periodic noise analysis, so the noise comes from a .noise analysis with the amplifier held at its decision point, integrated over the bandwidth of its integration window. Trimmed, the residual offset is spread evenly over one trim step.
 
-For a failure probability of 1e-6 a read needs 14.7 to 16.4 mV at the inputs untrimmed and 6.6 mV trimmed at tt, and 14.8 to 15.6 mV and 9.6 mV at ss_cold, over the two samples of each run, with 1.16 and 1.99 mV rms of estimated noise. The 30 mV at which SAE is placed leaves margin in either case.
+For a failure probability of 1e-6 a read needs 14.7 to 16.4 mV at the inputs untrimmed and 6.6 mV trimmed at tt, and 14.1 to 14.9 mV and 8.4 mV at ss_cold, over the two samples of each run, with 1.15 and 1.73 mV rms of estimated noise. The noise deck puts the same read column on the amplifier inputs as the sensitivity bench. The 30 mV at which SAE is placed leaves margin in either case.
 
 ### Trim step against corner
 

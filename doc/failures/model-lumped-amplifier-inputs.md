@@ -8,4 +8,6 @@ Cause: the amplifier's inputs in a read sit on the column mux's common node, wit
 
 Fix: each copy in the sensitivity bench now has the read path's own column on its inputs: the column mux with column 0 selected as test mode holds it, the precharge off, the write driver off and four bitline pairs of the slice's estimated load. The model then gave 3.26 mV at tt (ratio 0.947 over 34 dies), 4.63 mV at ff_hot (0.877 over 40) and 3.43 mV at fs_hot (0.962 over 40). Its input-pair share at tt is 0.576 against 0.584 on the slice. The latch NMOS share is still read at 5% of VDD of output growth, which gives 0.33 at tt and 0.70 at ff_hot against 0.41 and 0.667 on the slice; taking it later in the growth made tt closer and ff_hot further (0.38 and 0.45 at 30% of VDD), so it stays at 5%.
 
+The noise estimate of the read-yield sweep had the same lumped input. It now uses the same column, which moved the estimate from 1.16 to 1.15 mV rms at tt and from 1.99 to 1.73 mV at ss_cold.
+
 Attempts recorded for the agreement row: sensitivities from +1 mV moves (ratio 0.80 at tt, `model-sensitivity-probe-size.md`), from plus and minus one sigma on a lumped input (0.737 at ff_hot), and from plus and minus one sigma on the column network (the figures above).
