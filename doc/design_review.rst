@@ -71,7 +71,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - Adding trim step and noise to the model sigma biases the agreement ratio.
      - minor
      - The agreement row divides each die's untrimmed transistor offset by the model's mismatch-only sigma. Trim step and noise enter only the read-yield prediction.
-     - ``model_agreement`` at all five corners, met in the CI run on commit 764e005 on 100 dies a corner (model and schematic): 0.987 at tt, 1.062 at ss_cold, 0.890 at ff_hot, 0.969 at sf_cold and 0.968 at fs_hot. The planted fault ``latch_nmos_minimum_length`` moved the model's sigma at tt to 5.48 and 6.89 mV against its 4 mV design target (row ``model_sigma_target``) and was caught in the same run.
+     - ``model_agreement`` at all five corners, met in the CI run on commit 9fa6248 on 100 dies a corner (model and schematic): 0.987 at tt, 1.062 at ss_cold, 0.890 at ff_hot, 0.969 at sf_cold and 0.968 at fs_hot. The planted fault ``latch_nmos_minimum_length`` moved the model's sigma at tt to 5.48 and 6.89 mV against its 4 mV design target (row ``model_sigma_target``) and was caught in the same run.
    * - R13
      - The latch that held the old Q kicks one amplifier output mid-regeneration, so the offset depends on history.
      - serious

@@ -33,7 +33,7 @@ TRIM0..3[4:0] ---------------------------->| trim caps, test gates |
 
 ## Results
 
-Every figure here comes from one run of `.ci/run` (which runs `make ci`) on commit 764e005, in a clean clone with an empty HOME and nothing beside it, on an 8-core machine with nothing else running. It took 71.9 minutes and 561.9 CPU-minutes. `signoff run signoff/sa_core.toml` and `signoff run signoff/bhatrimsense.toml` both ended SIGNOFF PASS, and the three planted faults were caught. The macro's figures come from the schematic: every block, the core included, is its transistor netlist with estimated wire loads. The model agreement row compares the offset model with the same schematic. Stretch rows gate nothing. The tables are the ones that run wrote, and the datasheet ([doc/datasheet.md](doc/datasheet.md)) gives every row with its source.
+Every figure here comes from one run of `.ci/run` (which runs `make ci`) on commit 9fa6248, in a clean clone with an empty HOME and nothing beside it, on an 8-core machine with nothing else running. It took 81.8 minutes and 639.5 CPU-minutes. The run on commit 764e005, whose circuits and benches differ only in how the noise estimate's column is written, printed the same tables in 71.9 minutes and 561.9 CPU-minutes. `signoff run signoff/sa_core.toml` and `signoff run signoff/bhatrimsense.toml` both ended SIGNOFF PASS, and the three planted faults were caught. The macro's figures come from the schematic: every block, the core included, is its transistor netlist with estimated wire loads. The model agreement row compares the offset model with the same schematic. Stretch rows gate nothing. The tables are the ones that run wrote, and the datasheet ([doc/datasheet.md](doc/datasheet.md)) gives every row with its source.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -59,7 +59,7 @@ The drawn core, on its extraction at tt (capacitance only):
 | offset sigma before trim of the extracted core alone, with its read loads | at most 12 | 2.6508 | mV | tt, sigma of 50 samples | 2.6508 | 2.6508 | met |
 | mean offset before trim of the extracted core alone (its systematic offset) | at least -3, at most 3 | -1.3812 | mV | tt, mean of 50 samples | -1.3812 | -1.3812 | met |
 
-What the runs showed beyond the tables (the bullets on the trim, the critical column, the access bench and the checkerboard were read from the run on commit 0d86e01, whose circuits and benches are those of commit 764e005, and whose rows printed the same figures):
+What the runs showed beyond the tables (the bullets on the trim, the critical column, the access bench and the checkerboard were read from the run on commit 0d86e01, whose circuits and benches are those of commit 9fa6248, and whose rows printed the same figures):
 
 - Model agreement, the sigma of transistor offset over model sigma on 100 dies a corner: 0.987 at tt, 1.062 at ss_cold, 0.890 at ff_hot, 0.969 at sf_cold and 0.968 at fs_hot. The model's mismatch-only sigma was 3.26, 2.68, 4.67, 3.11 and 3.44 mV, against 3.20, 2.83, 4.11, 3.01 and 3.30 mV of untrimmed transistor offset on amplifier 0. With the latch NMOS at minimum length (the planted fault) the model's sigma at tt was 5.48 and 6.89 mV on samples 1 and 2.
 - Worst offset after trim, over 160 amplifiers a corner (400 at tt): 2.10 mV at tt, 5.16 mV at ss_cold, 6.77 mV at ff_hot, 3.37 mV at sf_cold and 2.94 mV at fs_hot. Over 4 mV: 15 amplifiers at ff_hot, 1 at ss_cold and none elsewhere. With 1.2 um PMOS on the amplifier outputs in the output latch (CI run on commit 80866d5) the worst was 7.17 mV at ff_hot with 22 amplifiers over 4 mV, and 3.97 mV at ss_cold (`doc/failures/output-latch-decision-to-q.md`).
@@ -74,18 +74,18 @@ Each ngspice run is single-threaded. The command benches print their own CPU tim
 
 | Bench | Runs | CPU a run | CPU-minutes |
 |---|---|---|---|
-| checkerboard | 6 | 15.9 (ff_hot) to 19.0 min (sf_cold) | 106.2 |
-| offset | 260 | 18.8 s (tt) to 42.5 s (ss_cold), mean of each corner | 119.2 |
-| column | 150 | 47.8 s (ff_hot) to 70.0 s (ss_cold), mean of each corner | 144.1 |
-| model | 500 | 15.4 s (ff_hot) to 27.1 s (ss_cold), mean of each corner | 176.0 |
-| access | 1 | 2.5 min | 2.5 |
+| checkerboard | 6 | 17.1 (ff_hot) to 20.3 min (sf_cold) | 114.7 |
+| offset | 260 | 21.0 s (tt) to 40.8 s (ss_cold), mean of each corner | 128.1 |
+| column | 150 | 55.2 s (ff_hot) to 80.3 s (sf_cold), mean of each corner | 159.2 |
+| model | 500 | 21.4 s (tt) to 33.3 s (ss_cold), mean of each corner | 220.7 |
+| access | 1 | 2.3 min | 2.3 |
 | energy | 1 | 1.0 min | 1.0 |
-| wordline | 2 | 0.6 to 0.7 min | 1.3 |
-| core_offset on the extracted core, and the core's planted faults | 100 | 5.5 s | 9.1 |
-| planted model fault (model_sigma_target rerun at tt) | 2 | 23.3 s | 0.8 |
-| whole `.ci/run`, user and system time | | | 561.9 |
+| wordline | 2 | 0.75 min | 1.5 |
+| core_offset on the extracted core, and the core's planted faults | 100 | 5.4 s | 9.0 |
+| planted model fault (model_sigma_target rerun at tt) | 2 | 26.7 to 30.0 s | 0.9 |
+| whole `.ci/run`, user and system time | | | 639.5 |
 
-That is well over the 220 CPU-minutes that CI can take, so CI would not finish within 120 minutes on two cores. The model row alone takes 176 CPU-minutes, against about 40 budgeted. Each of its samples reruns the device-spread bench (about 1 s), the sensitivity bench (17 copies of the amplifier with their columns, about 9 s, of which about 4 s is netlist expansion of the kit's device subcircuits) and the six-comparison bisection on the read slice (about 8 s). The offset and column benches took 22% and 29% more CPU than the same benches in the run on commit 0d86e01, with eight runs sharing the machine throughout. The run on commit 1c6d72a, before the output latch changed, took 304.6 CPU-minutes (checkerboard 102.9, offset 88.4, column 101.5), and the same simulations on commit 1ec8066 took 362.2 CPU-minutes (47.4 minutes), so one run's CPU time varies by about 10% on this machine. The checkerboard is held by the 2,332 kit MOS that every Newton step evaluates and by the edges of its sources (`doc/failures/checkerboard-cpu.md`), and the offset and column benches by about 0.9 CPU-s a warm comparison cycle of the read slice (`doc/failures/offset-column-cpu.md`). No row or sample was cut. The item stands in `signoff/pending` as `cpu-budget`.
+That is well over the 220 CPU-minutes that CI can take, so CI would not finish within 120 minutes on two cores. The model row alone takes 176 to 221 CPU-minutes (runs on commits 764e005 and 9fa6248), against about 40 budgeted. Each of its samples reruns the device-spread bench (about 1 s), the sensitivity bench (17 copies of the amplifier with their columns, about 9 s, of which about 4 s is netlist expansion of the kit's device subcircuits) and the six-comparison bisection on the read slice (about 8 s). The same simulations took 561.9 CPU-minutes on commit 764e005 and 639.5 on commit 9fa6248, and the offset and column benches 31% and 42% more than in the run on commit 0d86e01, with eight runs sharing the machine throughout, so one run's CPU time varies by 15% or more on this machine. The run on commit 1c6d72a, before the output latch changed, took 304.6 CPU-minutes (checkerboard 102.9, offset 88.4, column 101.5), and the same simulations on commit 1ec8066 took 362.2 CPU-minutes (47.4 minutes), so one run's CPU time varies by about 10% on this machine. The checkerboard is held by the 2,332 kit MOS that every Newton step evaluates and by the edges of its sources (`doc/failures/checkerboard-cpu.md`), and the offset and column benches by about 0.9 CPU-s a warm comparison cycle of the read slice (`doc/failures/offset-column-cpu.md`). No row or sample was cut. The item stands in `signoff/pending` as `cpu-budget`.
 
 ## Ports and timing
 

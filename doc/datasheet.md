@@ -12,7 +12,7 @@ Every figure below says whether it comes from the model, the schematic or the ex
 
 **Test mode.** With TM high the wordlines and all precharge stay off, the mux of the column chosen by A1..A0 stays on, and TPn and TNn drive amplifier n's inputs through gates sized as the mux gates. SAE fires the amplifiers as in a read, so each sees the input network, kickback path, output load and sense-enable buffer of a read. Test mode serves the production trim and the offset measurements below.
 
-**Trim.** TRIMn_4 is the sign and TRIMn_3..TRIMn_0 the magnitude of amplifier n's code, from -15 to +15. A positive code moves the flip point negative, by 3.33 mV a code at tt (median over the offset bench's amplifiers with a non-zero code, schematic, CI run on commit 764e005). The pins are static and must be set before the first read.
+**Trim.** TRIMn_4 is the sign and TRIMn_3..TRIMn_0 the magnitude of amplifier n's code, from -15 to +15. A positive code moves the flip point negative, by 3.33 mV a code at tt (median over the offset bench's amplifiers with a non-zero code, schematic, CI run on commit 9fa6248). The pins are static and must be set before the first read.
 
 ## Ports
 
@@ -56,7 +56,7 @@ The setup bench (`make setup-time`) writes word 5 with 1111 into an array of zer
 
 Every input could still arrive after the CLK rise in these runs, so the rule above holds with margin. The address at ff_hot has the least, because the wordline opens within a few ns of CLK there. Both address trials at ff_hot were rerun outside the bench from the same deck with their nodes written out: with the address 1.4 ns after the CLK rise the wordline of word 58 rose to 0.49 V before it fell and its cells moved by 31 mV at most, and with the address 2.7 ns after the rise that wordline opened fully, bit 0 of word 58 was written with 1, and the trial counted 8 cells wrong.
 
-Access at ss_cold, from wordline rise to Q at VDD/2, is 22.4 ns against the 40 ns limit, with 39.0 mV across the amplifier inputs when SAE_INT reaches them (schematic, CI run on commit 764e005). SAE fired 26.2 ns after CLK in that bench, and the wordline stayed open 7.7 ns after SAE_INT.
+Access at ss_cold, from wordline rise to Q at VDD/2, is 22.4 ns against the 40 ns limit, with 39.0 mV across the amplifier inputs when SAE_INT reaches them (schematic, CI run on commit 9fa6248). SAE fired 26.2 ns after CLK in that bench, and the wordline stayed open 7.7 ns after SAE_INT.
 
 ## Production trim
 
@@ -82,7 +82,7 @@ The trim table is a CSV file with one row per amplifier:
 
 ## Results
 
-Every row was judged in the CI run on commit 764e005: the macro's rows by `signoff run signoff/bhatrimsense.toml` (schematic) and the drawn core's rows by `signoff run signoff/sa_core.toml` (extracted, capacitance only). Both ended SIGNOFF PASS. Stretch rows gate nothing.
+Every row was judged in the CI run on commit 9fa6248: the macro's rows by `signoff run signoff/bhatrimsense.toml` (schematic) and the drawn core's rows by `signoff run signoff/sa_core.toml` (extracted, capacitance only). Both ended SIGNOFF PASS. Stretch rows gate nothing.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
@@ -110,9 +110,9 @@ In that run the worst trimmed offset was 2.10 mV at tt, 5.16 mV at ss_cold, 6.77
 The model (`model/`) predicts the amplifier's untrimmed offset spread at a corner from the kit's device statistics, following Ryan and Calhoun, Minimizing Offset for Latching Voltage-Mode Sense Amplifiers for Sub-threshold Operation (sections 2 to 4). Each device pair adds a term, its sensitivity times its pair's threshold spread, and independent terms add in power. The inputs are measured at the corner by two block benches:
 
 - The threshold spread of each device size, from 50 separate instances of that size in one run, at a constant current of 10 nA times W/L and 50 mV drain voltage. The latch NMOS's subthreshold slope S comes from the same gate sweep.
-- The sensitivity of the flip point to each device, from copies of the amplifier without mismatch, each with one device's threshold moved by plus and minus its own spread. Every copy carries the read path's own column (mux, precharge, write driver and bitlines), the output latch and the sense-enable buffer. The copies are read against two reference copies at plus and minus 1 mV when the reference's output difference has grown to 5% of VDD. The input pair's current factor is moved the same way, and one copy at code +1 gives the trim step.
+- The sensitivity of the flip point to each device, from copies of the amplifier without mismatch, each with one device's threshold moved by plus and minus its own spread. Every copy carries the read path's own column (mux, precharge, write driver and bitlines) and the output latch, and a sg13g2_buf_4 drives its sense enable. The copies are read against two reference copies at plus and minus 1 mV when the reference's output difference has grown to 5% of VDD. The input pair's current factor is moved the same way, and one copy at code +1 gives the trim step.
 
-The terms at each corner, as the mean over the 100 samples of the CI run on commit 764e005 (model, mV):
+The terms at each corner, as the mean over the 100 samples of the CI run on commit 9fa6248 (model, mV):
 
 | Term | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
@@ -170,7 +170,7 @@ The standby current was taken from a transient after the clock stops low, over t
 
 The drawn core (four amplifiers with their trim, test gates and decode) measures 101.02 by 127.28 um, 12,858 um2, from its GDS.
 
-The rest of the macro is not drawn, so its area is an estimate. It holds 2,046 MOS outside the core: 1,536 in the array and 510 in the row decoder, control, column mux, precharge, write drivers and output latches. At the density of the kit's sg13g2_inv_1 (1.44 by 3.78 um for two MOS, 2.72 um2 a device) they take about 5,570 um2, or about 7,950 um2 at 70% utilisation. With the core, the macro comes to about 21,000 um2. A bitcell drawn to ordinary logic rules would be close to this density, and the array's share (about 4,200 um2 of devices) is the least certain part of the estimate.
+The rest of the macro is not drawn, so its area is an estimate. It holds 2,046 MOS outside the core: 1,536 in the array and 510 in the row decoder, control, column mux, precharge, write drivers and output latches. At the density of the kit's sg13g2_inv_1 (1.44 by 3.78 um for two MOS, 2.72 um2 a device) they take about 5,570 um2, or about 7,950 um2 at 70% utilisation. With the core, the macro comes to about 21,000 um2. The estimate assumes the bitcell is drawn at the density of the kit's logic cells, so the array's share (about 4,200 um2 of devices) is its least certain part.
 
 ## Not covered
 
@@ -179,4 +179,4 @@ The rest of the macro is not drawn, so its area is an estimate. It holds 2,046 M
 - Comparator noise is an estimate from .noise, not a periodic noise analysis, and no transient here includes noise.
 - The trim step ratio k is outside the 0.8 to 1.2 band we aim at (0.56 to 0.88 at ss_cold and 1.37 to 1.47 at ff_hot on 10 dies), although the trimmed offset meets its limit at every corner.
 - The wordline closes 7.7 ns after SAE_INT at ss_cold rather than within a few ns.
-- The whole sign-off took 561.9 CPU-minutes in the CI run on commit 764e005, over the 220 that a two-core CI machine can take within its time limit.
+- The whole sign-off took 639.5 CPU-minutes in the CI run on commit 9fa6248 (561.9 on commit 764e005), over the 220 that a two-core CI machine can take within its time limit.
