@@ -89,11 +89,11 @@ That is well over the 220 CPU-minutes that CI can take, so CI would not finish w
 
 ## Ports and timing
 
-The pins, their timing rule and the setup and hold walks at ss_cold and ff_hot are in the [datasheet](doc/datasheet.md#ports). In short, A, D, WE and CE must be stable from before CLK rises until the wordline, WDEN and SAE_INT are low again after CLK falls, and SAE is placed by the system once 30 mV stand on the amplifier inputs.
+The pins, their timing rule and the setup and hold walks at ss_cold and ff_hot are in the [datasheet](doc/datasheet.md#ports). In short, A, D, WE and CE must be stable from before CLK rises until the wordline, WDEN and SAE_INT are low again after CLK falls, SAE is placed by the system once 30 mV stand on the amplifier inputs and held high until shortly before CLK falls, and Q is read after CLK falls. The datasheet gives the CLK phases of each supply (80 ns high and 100 ns low at 0.55 V) and when Q may be sampled.
 
 ## Operation
 
-In a read, CLK rises and the control block releases the precharge (PRE_N high). WLEN follows PRE_N, so no wordline opens onto a bitline that is still precharging. The cell splits its pair, and the split reaches the amplifier inputs through the column mux. SAE then raises SAE_INT, which fires the four amplifiers and ends WLEN, so the split stops growing while the amplifiers decide. A latch in the control block, set by SAE_INT and cleared when the access ends, keeps WLEN low for the rest of the access however early SAE falls. An identical inverter on each amplifier output feeds a NOR SR latch, which holds Q through the amplifier reset, the precharge and later writes. Q is NOT(outp_b + q_b·outn): a read of 1 raises Q straight from the amplifier's outn and a read of 0 pulls it down from the isolation inverter, so neither waits for the latch to flip. When CLK falls, PRE_N falls only after WLEN and WDEN are low. In a write, SAE_INT is held low and WDEN pulls the bitline chosen by D to ground through the mux.
+In a read, CLK rises and the control block releases the precharge (PRE_N high). WLEN follows PRE_N, so no wordline opens onto a bitline that is still precharging. The cell splits its pair, and the split reaches the amplifier inputs through the column mux. SAE then raises SAE_INT, which fires the four amplifiers and ends WLEN, so the split stops growing while the amplifiers decide. A latch in the control block, set by SAE_INT and cleared when the access ends, keeps WLEN low for the rest of the access however early SAE falls. That holds for the wordline only: the data need SAE high until shortly before CLK falls (datasheet, Timing). An identical inverter on each amplifier output feeds a NOR SR latch, which holds Q through the amplifier reset, the precharge and later writes. Q is NOT(outp_b + q_b·outn): a read of 1 raises Q straight from the amplifier's outn and a read of 0 pulls it down from the isolation inverter, so neither waits for the latch to flip. When CLK falls, PRE_N falls only after WLEN and WDEN are low. In a write, SAE_INT is held low and WDEN pulls the bitline chosen by D to ground through the mux.
 
 In test mode (TM high) the wordlines and all precharge are held off, the mux of the column chosen by A1..A0 stays on, and TPn and TNn drive amplifier n's inputs through gates sized as the mux gates. The amplifier then sees the input load, kickback path, output load and SAE_INT buffer of a read.
 

@@ -12,7 +12,7 @@ Every figure below says whether it comes from the model, the schematic or the ex
 
 **Test mode.** With TM high the wordlines and all precharge stay off, the mux of the column chosen by A1..A0 stays on, and TPn and TNn drive amplifier n's inputs through gates sized as the mux gates. SAE fires the amplifiers as in a read, so each sees the input network, kickback path, output load and sense-enable buffer of a read. Test mode serves the production trim and the offset measurements below.
 
-**Trim.** TRIMn_4 is the sign and TRIMn_3..TRIMn_0 the magnitude of amplifier n's code, from -15 to +15. A positive code moves the flip point negative, by 3.33 mV a code at tt (median over the offset bench's amplifiers with a non-zero code, schematic, CI run on commit 9fa6248). The pins are static and must be set before the first read.
+**Trim.** TRIMn_4 is the sign and TRIMn_3..TRIMn_0 the magnitude of amplifier n's code, from -15 to +15. A positive code moves the flip point negative. At tt the step is 1.5 to 2.1 mV a code with the drawn core (extracted core listed in the macro, `signoff sim signoff/bhatrimsense.toml offset --corner tt --samples 2`, one run, with an earlier output latch), so its fifteen codes reach about half the offset that the core's schematic reaches at 3.33 mV a code (median over the offset bench's amplifiers with a non-zero code, schematic, CI run on commit 9fa6248). The pins are static and must be set before the first read.
 
 ## Ports
 
@@ -24,7 +24,7 @@ Every figure below says whether it comes from the model, the schematic or the ex
 | CE, WE | input | chip enable, write enable |
 | A5..A0 | input | A5..A2 select the row, A1..A0 the column of each bit |
 | D3..D0 | input | write data |
-| SAE | input | sense enable, asserted once 30 mV stand on the amplifier inputs |
+| SAE | input | sense enable, asserted once 30 mV stand on the amplifier inputs and held high until shortly before CLK falls |
 | Q3..Q0 | output | read data, held until the next read |
 | TRIMn_4..TRIMn_0 (n = 0 to 3) | static input | trim code of amplifier n, bit 4 the sign |
 | TM | static input | test mode |
@@ -32,7 +32,23 @@ Every figure below says whether it comes from the model, the schematic or the ex
 
 ## Timing
 
-There are no input registers. A, D, WE and CE must be stable from before CLK rises until the wordline, WDEN and SAE_INT are low again after CLK falls. Every testbench moves them in the middle of the low phase. The precharge is sized to restore a bitline from 0 V within a 100 ns CLK-low phase at ss_cold.
+Every figure on this sheet from the whole-macro decks and the column bench was measured with these CLK phases, which the decks set from the supply at every process and temperature (the offset and model benches fire the amplifiers through the test pins on their own timing). The checkerboard reads Q 30/180 of a period after CLK falls.
+
+| VDD | Period | CLK high | CLK low | Q read by the checkerboard, after CLK falls |
+|---|---|---|---|---|
+| 0.55 V | 180 ns | 80 ns | 100 ns | 30 ns |
+| 0.60 V | 100 ns | 44.4 ns | 55.6 ns | 16.7 ns |
+| 0.66 V | 60 ns | 26.7 ns | 33.3 ns | 10 ns |
+
+The precharge is sized to restore a bitline from 0 V within the 100 ns CLK-low phase at ss_cold.
+
+Access at ss_cold, from wordline rise to Q at VDD/2, is 22.4 ns against the 40 ns limit, with 39.0 mV across the amplifier inputs when SAE_INT reaches them (schematic, CI run on commit 9fa6248). SAE fired 26.2 ns after CLK in that bench, and the wordline stayed open 7.7 ns after SAE_INT. With the drawn core the access is longer: 24.87 to 28.45 ns over the four bits (extracted core listed in the macro, `signoff sim signoff/bhatrimsense.toml access --corner ss_cold`, one run, with 1.2 um PMOS on the amplifier outputs in the output latch rather than the present 0.6 um; on the schematic core the access was 19.38 ns with 1.2 um and is 22.38 ns with 0.6 um, CI runs on commits 80866d5 and 0d86e01).
+
+Q may be sampled from 30/180 of a period after CLK falls, as the checkerboard reads it, until the next read's SAE. At ss_cold the wordline rises 35.6 ns after CLK (schematic, `signoff sim signoff/bhatrimsense.toml access --corner ss_cold` with the present wordline drivers, one run), so Q crosses VDD/2 about 58 ns after CLK rises with the core's schematic and 60 to 64 ns or more after it with the drawn core. With a 60 ns CLK-high phase at ss_cold Q is therefore not yet valid when CLK falls, and Q sampled at the CLK fall can be wrong.
+
+SAE must stay high until shortly before CLK falls. The checkerboard, access, energy and column benches drop it 4 to 5 ns before the CLK fall at 0.55 V (4/180 to 5/180 of the period at every supply), and every read there was right. At ss_cold SAE_INT followed the pin by 17.4 ns on an earlier drawing of the core (the access deck rerun with its nodes written out), and the amplifier and the output latch then take tens of ns to bring Q to its level, so an SAE pulse that falls well before CLK can leave Q wrong at ss_cold. The control block keeps the wordline closed however early SAE falls, but that holds the wordline only: the wordline-pulse row below checks the wordline and not Q.
+
+There are no input registers. A, D, WE and CE must be stable from before CLK rises until the wordline, WDEN and SAE_INT are low again after CLK falls. Every testbench moves them in the middle of the low phase.
 
 The hold bench (`make hold`) writes word 5 while one input at a time moves at a delay from the CLK fall that it walks from 6 ns after to 30 ns before in 2 ns steps, and then checks every cell of the array at the next CLK rise. The table gives, for each input, the last change that still left the array right and the first that did not, measured between the pins at VDD/2 (schematic, `signoff sim signoff/bhatrimsense.toml hold --corner ss_cold` and `--corner ff_hot`, one run each).
 
@@ -55,8 +71,6 @@ The setup bench (`make setup-time`) writes word 5 with 1111 into an array of zer
 | CE | 47.7 ns after | 51.7 ns after | 22.8 ns after | none on the walk |
 
 Every input could still arrive after the CLK rise in these runs, so the rule above holds with margin. The address at ff_hot has the least, because the wordline opens within a few ns of CLK there. Both address trials at ff_hot were rerun outside the bench from the same deck with their nodes written out: with the address 1.4 ns after the CLK rise the wordline of word 58 rose to 0.49 V before it fell and its cells moved by 31 mV at most, and with the address 2.7 ns after the rise that wordline opened fully, bit 0 of word 58 was written with 1, and the trial counted 8 cells wrong.
-
-Access at ss_cold, from wordline rise to Q at VDD/2, is 22.4 ns against the 40 ns limit, with 39.0 mV across the amplifier inputs when SAE_INT reaches them (schematic, CI run on commit 9fa6248). SAE fired 26.2 ns after CLK in that bench, and the wordline stayed open 7.7 ns after SAE_INT.
 
 ## Production trim
 
@@ -175,7 +189,7 @@ The rest of the macro is not drawn, so its area is an estimate. It holds 2,046 M
 ## Not covered
 
 - SAE comes from the system, which must place it once 30 mV stand on the amplifier inputs. A replica bitline that times sense enable inside the macro is a later step.
-- The macro benches simulate the core's schematic. With the present drawing listed in the macro, the read energy at tt was 0.464 pJ against 0.4 pJ and the trim step at tt fell to 1.5 to 2.1 mV a code, so the extracted core is not in the macro figures above.
+- The macro benches simulate the core's schematic. With the present drawing listed in the macro, the read energy at tt was 0.464 pJ against 0.4 pJ, and its longer access and smaller trim step are given under Timing and Functions, so the extracted core is not in the macro figures above.
 - Comparator noise is an estimate from .noise, not a periodic noise analysis, and no transient here includes noise.
 - The trim step ratio k is outside the 0.8 to 1.2 band we aim at (0.56 to 0.88 at ss_cold and 1.37 to 1.47 at ff_hot on 10 dies), although the trimmed offset meets its limit at every corner.
 - The wordline closes 7.7 ns after SAE_INT at ss_cold rather than within a few ns.
