@@ -64,7 +64,8 @@
 * CLOCK PHASES AT SS_COLD
 * The precharge is sized to restore a full-swing write within a 100 ns CLK-low
 * phase at ss_cold. The CLK-high phase there is 80 ns, as in the macro decks;
-* with 60 ns, Q of a read is not yet valid when CLK falls. Q is sampled after
-* the fall (datasheet, Timing). Higher supplies use shorter phases.
+* with 60 ns, Q of a read on the drawn core is not yet valid when CLK falls.
+* Q is sampled after the fall (datasheet, Timing). Higher supplies use shorter
+* phases.
 .param t_clk_low_slow=100n
 .param t_clk_high_slow=80n

@@ -118,7 +118,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - Every trial of the search is a write of the opposite value followed by the read, in one running transient, and the judged read is the last trial. The search follows the split in the direction of the stored value, since at 85 C leakage parts the pair the wrong way under a short pulse.
      - ``critical_column`` at five corners, 30 samples each: every read right and every split within 29.21 to 30.76 mV in the CI run on commit 0d86e01 (schematic).
    * - R22
-     - At ss_cold a 60 ns CLK-high phase leaves Q invalid when CLK falls; an early SAE fall can leave Q wrong.
+     - At ss_cold a 60 ns CLK-high phase leaves the drawn core's Q invalid when CLK falls; early SAE falls can leave Q wrong.
      - serious
-     - Datasheet Timing gives CLK phases, SAE hold, Q sampling and drawn-core access.
-     - Recorded access and checkerboard runs.
+     - Datasheet Timing gives CLK phases, SAE hold, Q sampling, drawn-core access.
+     - Access deck waveform (ffe6719).

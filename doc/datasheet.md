@@ -32,9 +32,9 @@ Every figure below says whether it comes from the model, the schematic or the ex
 
 ## Timing
 
-Every figure on this sheet from the whole-macro decks and the column bench was measured with these CLK phases, which the decks set from the supply at every process and temperature (the offset and model benches fire the amplifiers through the test pins on their own timing). The checkerboard reads Q 30/180 of a period after CLK falls.
+Every figure on this sheet from the whole-macro decks and the column bench was measured with these CLK phases, which the decks set at the sources from the supply at every process and temperature (the offset and model benches fire the amplifiers through the test pins on their own timing). A kit buffer drives each pin, so the pin follows its source by a few ns: at ss_cold the CLK pin rose 5.5 ns after its source edge began and stayed above VDD/2 for 78.6 ns.
 
-| VDD | Period | CLK high | CLK low | Q read by the checkerboard, after CLK falls |
+| VDD | Period | CLK high | CLK low | Checkerboard reads Q, after the CLK source falls |
 |---|---|---|---|---|
 | 0.55 V | 180 ns | 80 ns | 100 ns | 30 ns |
 | 0.60 V | 100 ns | 44.4 ns | 55.6 ns | 16.7 ns |
@@ -42,11 +42,24 @@ Every figure on this sheet from the whole-macro decks and the column bench was m
 
 The precharge is sized to restore a bitline from 0 V within the 100 ns CLK-low phase at ss_cold.
 
-Access at ss_cold, from wordline rise to Q at VDD/2, is 22.4 ns against the 40 ns limit, with 39.0 mV across the amplifier inputs when SAE_INT reaches them (schematic, CI run on commit 9fa6248). SAE fired 26.2 ns after CLK in that bench, and the wordline stayed open 7.7 ns after SAE_INT. With the drawn core the access is longer: 24.87 to 28.45 ns over the four bits (extracted core listed in the macro, `signoff sim signoff/bhatrimsense.toml access --corner ss_cold`, one run, with 1.2 um PMOS on the amplifier outputs in the output latch rather than the present 0.6 um; on the schematic core the access was 19.38 ns with 1.2 um and is 22.38 ns with 0.6 um, CI runs on commits 80866d5 and 0d86e01).
+Access at ss_cold, from wordline rise to Q at VDD/2, is 22.4 ns against the 40 ns limit, with 39.0 mV across the amplifier inputs when SAE_INT reaches them (schematic, CI run on commit 9fa6248). SAE fired 26.2 ns after CLK in that bench, both at their sources, and the wordline stayed open 7.7 ns after SAE_INT. With the drawn core the access is longer: 24.87 to 28.45 ns over the four bits (extracted core listed in the macro, `signoff sim signoff/bhatrimsense.toml access --corner ss_cold`, one run, with 1.2 um PMOS on the amplifier outputs in the output latch rather than the present 0.6 um; on the schematic core the access was 19.38 ns with 1.2 um and is 22.38 ns with 0.6 um, CI runs on commits 80866d5 and 0d86e01).
 
-Q may be sampled from 30/180 of a period after CLK falls, as the checkerboard reads it, until the next read's SAE. At ss_cold the wordline rises 35.6 ns after CLK (schematic, `signoff sim signoff/bhatrimsense.toml access --corner ss_cold` with the present wordline drivers, one run), so Q crosses VDD/2 about 58 ns after CLK rises with the core's schematic and 60 to 64 ns or more after it with the drawn core. With a 60 ns CLK-high phase at ss_cold Q is therefore not yet valid when CLK falls, and Q sampled at the CLK fall can be wrong.
+The access deck at ss_cold, rerun from the CI run on commit ffe6719 with its nodes written out (schematic), gives the read cycle from the CLK pin crossing VDD/2:
 
-SAE must stay high until shortly before CLK falls. The checkerboard, access, energy and column benches drop it 4 to 5 ns before the CLK fall at 0.55 V (4/180 to 5/180 of the period at every supply), and every read there was right. At ss_cold SAE_INT followed the pin by 17.4 ns on an earlier drawing of the core (the access deck rerun with its nodes written out), and the amplifier and the output latch then take tens of ns to bring Q to its level, so an SAE pulse that falls well before CLK can leave Q wrong at ss_cold. The control block keeps the wordline closed however early SAE falls, but that holds the wordline only: the wordline-pulse row below checks the wordline and not Q.
+| Event | Time after CLK rises |
+|---|---|
+| SAE pin crosses VDD/2 | 24.8 ns |
+| wordline crosses VDD/2 | 30.1 ns |
+| SAE_INT crosses VDD/2 | 36.2 ns |
+| Q of a read of 1 crosses VDD/2, reaches 90% of VDD | 48.5 ns, 53.8 ns |
+| Q of a read of 0 crosses VDD/2, reaches 10% of VDD | 52.5 ns, 54.1 ns |
+| SAE pin falls through VDD/2 | 74.3 ns |
+| CLK pin falls through VDD/2 | 78.6 ns |
+| SAE_INT falls through VDD/2 | 84.2 ns |
+
+Q may be sampled from 30/180 of a period after the CLK source falls, as the checkerboard reads it, until the next read's SAE. A CLK pin held high for 60 ns at ss_cold is too short. On the core's schematic Q settles 54.1 ns after CLK, about 6 ns before such a phase ends. With the drawn core Q crossed VDD/2 55.0 to 58.6 ns after CLK (its access added to the 30.1 ns wordline rise) with an output latch that was 3 ns faster on the schematic core than the present one. With the present latch Q therefore settles about 60 to 63 ns after CLK (estimated from these figures; a 60 ns phase was not run here), so it is not yet valid when a 60 ns phase ends, and Q sampled at the CLK fall can be wrong.
+
+SAE must stay high until shortly before CLK falls. The checkerboard, access, energy and column benches drop it at their sources 4 to 5 ns before the CLK source falls at 0.55 V (4/180 to 5/180 of the period at every supply), and every read there was right. At ss_cold SAE_INT followed the SAE pin by 11.4 ns on the core's schematic (table above) and by 17.4 ns on an earlier drawing of the core (the access deck rerun with its nodes written out, extracted core), and Q then took another 12 to 18 ns on the schematic and about 40 ns on that drawing, so an SAE pulse that falls well before CLK can leave Q wrong at ss_cold. No bench checks Q after a shorter SAE pulse, so no shorter width is given. The control block keeps the wordline closed however early SAE falls, but that holds the wordline only: the wordline-pulse row below checks the wordline and not Q.
 
 There are no input registers. A, D, WE and CE must be stable from before CLK rises until the wordline, WDEN and SAE_INT are low again after CLK falls. Every testbench moves them in the middle of the low phase.
 
@@ -193,4 +206,4 @@ The rest of the macro is not drawn, so its area is an estimate. It holds 2,046 M
 - Comparator noise is an estimate from .noise, not a periodic noise analysis, and no transient here includes noise.
 - The trim step ratio k is outside the 0.8 to 1.2 band we aim at (0.56 to 0.88 at ss_cold and 1.37 to 1.47 at ff_hot on 10 dies), although the trimmed offset meets its limit at every corner.
 - The wordline closes 7.7 ns after SAE_INT at ss_cold rather than within a few ns.
-- The whole sign-off took 639.5 CPU-minutes in the CI run on commit 9fa6248 (561.9 on commit 764e005), over the 220 that a two-core CI machine can take within its time limit.
+- The whole sign-off took 832.0 CPU-minutes in the CI run on commit ffe6719 (the same simulations took 639.5 on commit 9fa6248 and 561.9 on commit 764e005), over the 220 that a two-core CI machine can take within its time limit.
