@@ -33,7 +33,7 @@ TRIM0..3[4:0] ---------------------------->| trim caps, test gates |
 
 ## Results
 
-Every figure here comes from one run of `.ci/run` (which runs `make ci`) on commit ffe6719, in a clean clone with an empty HOME and nothing beside it, on an 8-core machine with nothing else running. It took 106.8 minutes and 832.0 CPU-minutes. The runs on commit 9fa6248, whose circuits and benches are the same, and on commit 764e005, which differs only in how the noise estimate's column is written, printed the same tables in 81.8 and 71.9 minutes (639.5 and 561.9 CPU-minutes). `signoff run signoff/sa_core.toml` and `signoff run signoff/bhatrimsense.toml` both ended SIGNOFF PASS, and the three planted faults were caught. The macro's figures come from the schematic: every block, the core included, is its transistor netlist with estimated wire loads. The model agreement row compares the offset model with the same schematic. Stretch rows gate nothing. The tables are the ones that run wrote, and the datasheet ([doc/datasheet.md](doc/datasheet.md)) gives every row with its source.
+Every figure here comes from one run of `.ci/run` (which runs `make ci`) on commit 5eb0216, in a clean clone with an empty HOME and nothing beside it, on an 8-core machine with nothing else running. It took 108.4 minutes and 845.3 CPU-minutes. The runs on commits ffe6719 and 9fa6248, whose circuits and benches are the same, and on commit 764e005, which differs only in how the noise estimate's column is written, printed the same tables in 106.8, 81.8 and 71.9 minutes (832.0, 639.5 and 561.9 CPU-minutes). `signoff run signoff/sa_core.toml` and `signoff run signoff/bhatrimsense.toml` both ended SIGNOFF PASS, and the three planted faults were caught. The macro's figures come from the schematic: every block, the core included, is its transistor netlist with estimated wire loads. The model agreement row compares the offset model with the same schematic. Stretch rows gate nothing. The tables are the ones that run wrote, and the datasheet ([doc/datasheet.md](doc/datasheet.md)) gives every row with its source.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -74,18 +74,18 @@ Each ngspice run is single-threaded. The command benches print their own CPU tim
 
 | Bench | Runs | CPU a run | CPU-minutes |
 |---|---|---|---|
-| checkerboard | 6 | 22.3 (ff_hot) to 26.7 min (sf_cold) | 148.4 |
-| offset | 260 | 27.0 s (tt) to 58.6 s (ss_cold), mean of each corner | 178.0 |
-| column | 150 | 66.8 s (fs_hot) to 93.0 s (ss_cold), mean of each corner | 202.8 |
-| model | 500 | 26.1 s (ff_hot) to 42.8 s (sf_cold), mean of each corner | 278.2 |
-| access | 1 | 2.9 min | 2.9 |
+| checkerboard | 6 | 26.1 (ff_hot) to 29.5 min (sf_cold) | 169.6 |
+| offset | 260 | 29.2 s (tt) to 59.5 s (ss_cold), mean of each corner | 178.0 |
+| column | 150 | 72.5 s (fs_hot) to 91.9 s (ss_cold), mean of each corner | 206.2 |
+| model | 500 | 25.8 s (fs_hot) to 42.5 s (ss_cold), mean of each corner | 265.1 |
+| access | 1 | 2.8 min | 2.8 |
 | energy | 1 | 1.2 min | 1.2 |
-| wordline | 2 | 0.9 to 1.0 min | 1.9 |
-| core_offset on the extracted core, and the core's planted faults | 100 | 7.9 s (rows) and 9.4 s (faults), mean | 14.4 |
-| planted model fault (model_sigma_target rerun at tt) | 2 | 39.8 to 41.6 s | 1.4 |
-| whole `.ci/run`, user and system time | | | 832.0 |
+| wordline | 2 | 0.7 min | 1.4 |
+| core_offset on the extracted core, and the core's planted faults | 100 | 9.9 s (rows) and 10.5 s (faults), mean | 17.0 |
+| planted model fault (model_sigma_target rerun at tt) | 2 | 28.4 to 30.7 s | 1.0 |
+| whole `.ci/run`, user and system time | | | 845.3 |
 
-That is well over the 220 CPU-minutes that CI can take, so CI would not finish within 120 minutes on two cores. The model row alone takes 176 to 278 CPU-minutes (runs on commits 764e005, 9fa6248 and ffe6719), against about 40 budgeted. Each of its samples reruns the device-spread bench (about 1 s), the sensitivity bench (17 copies of the amplifier with their columns, about 9 s, of which about 4 s is netlist expansion of the kit's device subcircuits) and the six-comparison bisection on the read slice (about 8 s). The same simulations took 561.9 CPU-minutes on commit 764e005, 639.5 on commit 9fa6248 and 832.0 on commit ffe6719, with eight runs sharing the machine throughout, so one run's CPU time varies by 30% or more on this machine. The run on commit 1c6d72a, before the output latch changed, took 304.6 CPU-minutes (checkerboard 102.9, offset 88.4, column 101.5), and the same simulations on commit 1ec8066 took 362.2 CPU-minutes (47.4 minutes). The checkerboard is held by the 2,332 kit MOS that every Newton step evaluates and by the edges of its sources (`doc/failures/checkerboard-cpu.md`), and the offset and column benches by about 0.9 CPU-s a warm comparison cycle of the read slice (`doc/failures/offset-column-cpu.md`). No row or sample was cut. The item stands in `signoff/pending` as `cpu-budget`.
+That is well over the 220 CPU-minutes that CI can take, so CI would not finish within 120 minutes on two cores. The model row alone takes 176 to 278 CPU-minutes (runs on commits 764e005, 9fa6248, ffe6719 and 5eb0216), against about 40 budgeted. Each of its samples reruns the device-spread bench (about 1 s), the sensitivity bench (17 copies of the amplifier with their columns, about 9 s, of which about 4 s is netlist expansion of the kit's device subcircuits) and the six-comparison bisection on the read slice (about 8 s). The same simulations took 561.9 CPU-minutes on commit 764e005, 639.5 on commit 9fa6248, 832.0 on commit ffe6719 and 845.3 on commit 5eb0216, with eight runs sharing the machine throughout, so one run's CPU time varies by 30% or more on this machine. The run on commit 1c6d72a, before the output latch changed, took 304.6 CPU-minutes (checkerboard 102.9, offset 88.4, column 101.5), and the same simulations on commit 1ec8066 took 362.2 CPU-minutes (47.4 minutes). The checkerboard is held by the 2,332 kit MOS that every Newton step evaluates and by the edges of its sources (`doc/failures/checkerboard-cpu.md`), and the offset and column benches by about 0.9 CPU-s a warm comparison cycle of the read slice (`doc/failures/offset-column-cpu.md`). No row or sample was cut. The item stands in `signoff/pending` as `cpu-budget`.
 
 ## Ports and timing
 

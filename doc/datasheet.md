@@ -206,4 +206,4 @@ The rest of the macro is not drawn, so its area is an estimate. It holds 2,046 M
 - Comparator noise is an estimate from .noise, not a periodic noise analysis, and no transient here includes noise.
 - The trim step ratio k is outside the 0.8 to 1.2 band we aim at (0.56 to 0.88 at ss_cold and 1.37 to 1.47 at ff_hot on 10 dies), although the trimmed offset meets its limit at every corner.
 - The wordline closes 7.7 ns after SAE_INT at ss_cold rather than within a few ns.
-- The whole sign-off took 832.0 CPU-minutes in the CI run on commit ffe6719 (the same simulations took 639.5 on commit 9fa6248 and 561.9 on commit 764e005), over the 220 that a two-core CI machine can take within its time limit.
+- The whole sign-off took 845.3 CPU-minutes in the CI run on commit 5eb0216 (the same simulations took 832.0 on commit ffe6719, 639.5 on commit 9fa6248 and 561.9 on commit 764e005), over the 220 that a two-core CI machine can take within its time limit.
